@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# Makefile  COMREL build, simulation and tests
+# ----------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+PYTHON     ?= python3
+SC_HD      := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+LIBERTY    := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BUILD      := build
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+export PDK_ROOT
+
+.PHONY: all logic sim test unit signoff blocks comp-sweep divider-corners trim-rext \
+        match-steps clean
+
+all: logic
+
+# ---------------------------------------------------------------- logic
+$(BUILD)/logic/trim_ctrl_syn.v: rtl/trim_ctrl.sv scripts/synth.tcl
+	mkdir -p $(BUILD)/logic
+	LIBERTY=$(LIBERTY) NETLIST=$@ yosys -q -l $(BUILD)/logic/synth.log -c scripts/synth.tcl
+
+$(BUILD)/logic/trim_logic: $(BUILD)/logic/trim_ctrl_syn.v rtl/trim_logic.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s trim_logic -o $@ \
+	  rtl/trim_logic.v $< $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
+
+logic: $(BUILD)/logic/trim_logic
+
+circuits/array.spice: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py $@
+
+# ---------------------------------------------------------------- simulation
+sim: logic
+	$(PYTHON) scripts/sim.py --plot doc/figures/clock_tt.png
+
+# ---------------------------------------------------------------- tests
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: logic unit signoff
+
+# ---------------------------------------------------------------- block sweeps
+# Records outside CI; each writes its table under build/sweeps.
+comp-sweep:
+	$(PYTHON) scripts/sweep.py comp
+
+divider-corners:
+	$(PYTHON) scripts/sweep.py divider
+
+trim-rext: logic
+	$(PYTHON) scripts/sweep.py trim-rext
+
+match-steps:
+	$(PYTHON) scripts/sweep.py match-steps
+
+clean:
+	rm -rf $(BUILD)

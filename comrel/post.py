@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# post.py  figures from the tables that the decks write
+# ----------------------------------------------------------------------------
+"""Run as ``python3 -m comrel.post BENCH`` after a deck; prints name = value."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from comrel import measure
+from comrel.spicedata import read_table
+
+# ---------------------------------------------------------------- windows
+# Times follow the stimulus of each deck in benches/.
+OSC_SETTLE = 3.0e-6
+SUPPLY_WINDOWS = {1.8: (3e-6, 5e-6), 1.62: (7e-6, 9e-6), 1.98: (11e-6, 13e-6)}
+STARTUP_ENABLE = 13.0e-6
+STARTUP_PULSE_END = 20.2e-6
+IDD_WINDOW = (3e-6, 6e-6)
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) if folder else Path.cwd()
+
+
+def corner_vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def window(table, column, start, stop):
+    keep = (table["time"] >= start) & (table["time"] <= stop)
+    return table["time"][keep], table[column][keep]
+
+
+# ---------------------------------------------------------------- benches
+def osc(folder, vdd):
+    table = read_table(folder / "osc.txt", ("time", "v(clk)"))
+    period, duty = measure.period_stats(table["time"], table["v(clk)"], vdd, OSC_SETTLE)
+    return [("freq_mhz", 1e-6 / period), ("duty_pct", 100.0 * duty)]
+
+
+def supply(folder, vdd):
+    table = read_table(folder / "supply.txt", ("time", "v(clk)"))
+    freq = {}
+    for volts, (start, stop) in SUPPLY_WINDOWS.items():
+        time, clk = window(table, "v(clk)", start, stop)
+        freq[volts] = measure.frequency(time, clk, volts)
+    spread = max(freq.values()) - min(freq.values())
+    figures = [(f"freq_{volts:.2f}v_mhz".replace(".", "p", 1), f * 1e-6)
+               for volts, f in sorted(freq.items())]
+    return figures + [("change_pct", 100.0 * spread / freq[1.8])]
+
+
+def startup(folder, vdd):
+    table = read_table(folder / "startup.txt", ("time", "v(clk)", "v(vdd)"))
+    time, clk = table["time"], table["v(clk)"]
+    ramp_done = measure.crossings(time, table["v(vdd)"], 0.9 * vdd, rising=True)
+    if ramp_done.size == 0:
+        raise measure.MeasureError("the supply never reaches 90%")
+    starts = [ramp_done[0], STARTUP_ENABLE, STARTUP_PULSE_END]
+    return [("startup_us", 1e6 * measure.first_full_cycle(time, clk, vdd, start))
+            for start in starts]
+
+
+def idd(folder, vdd):
+    table = read_table(folder / "idd.txt", ("time", "v(clk)", "i(vsupply)"))
+    measure.period_stats(table["time"], table["v(clk)"], vdd, OSC_SETTLE)
+    time, current = window(table, "i(vsupply)", *IDD_WINDOW)
+    average = -np.trapezoid(current, time) / (time[-1] - time[0])
+    return [("idd_ua", 1e6 * average)]
+
+
+def match(folder, vdd):
+    table = read_table(folder / "match.txt", ("v-sweep", "mismatch", "rbank"))
+    codes = np.rint(table["v-sweep"]).astype(int)
+    if not np.array_equal(codes, np.arange(128)):
+        raise measure.MeasureError("the sweep does not cover codes 0 to 127")
+    code, worst = measure.worst_code(codes, table["mismatch"])
+    steps = 100.0 * (table["rbank"][:-1] / table["rbank"][1:] - 1.0)
+    return [("mismatch_pct", worst), ("worst_code", code),
+            ("max_step_pct", float(steps.max()))]
+
+
+BENCHES = {"osc": osc, "supply": supply, "startup": startup, "idd": idd, "match": match}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m comrel.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    figures = BENCHES[argv[1]](run_dir(), corner_vdd())
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# simulate.py  macro decks for the command benches
+# ----------------------------------------------------------------------------
+"""Writes a deck around the signoff header and netlist and runs ngspice."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Files that a macro deck includes after the header and the leaf cells.
+MACRO_FILES = ("circuits/trim_logic.spice", "circuits/comrel.spice", "benches/fixture.spice")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or its log shows an error."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run the bench through signoff")
+    return value
+
+
+def run_dir():
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def local_copy(folder, relative, replace=None):
+    """Copy of a project file with $ROOT filled in, in the run folder.
+
+    replace maps a file's relative path to {old text: new text}.
+    """
+    text = (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
+    for old, new in (replace or {}).get(relative, {}).items():
+        if old not in text:
+            raise SimulationError(f"{relative}: no '{old}' to replace")
+        text = text.replace(old, new)
+    target = folder / ("root_" + relative.replace("/", "_"))
+    target.write_text(text)
+    return target
+
+
+def deck_text(folder, title, body, macro=True, temp=None, vdd=None, replace=None):
+    lines = [title, f".include {environment('SIGNOFF_HEADER')}",
+             f".include {environment('SIGNOFF_NETLIST')}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if macro:
+        lines += [f".include {local_copy(folder, name, replace)}" for name in MACRO_FILES]
+    lines += [body.strip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def run(name, title, body, macro=True, temp=None, vdd=None, replace=None):
+    """Run one deck in the run folder; returns the folder."""
+    folder = run_dir()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text(folder, title, body, macro, temp, vdd, replace))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation interrupted" in lowered:
+            raise SimulationError(f"{deck}: {line.strip()}")
+    return folder
+
+
+def macro_stimulus(supply, en, trim_clk="0", trim_rst="0", trim_start="0"):
+    """Voltage sources for the fixture's pin drivers, one SPICE source each."""
+    return "\n".join([
+        f"Vsupply   vdd_src        0 {supply}",
+        f"Ven       en_src         0 {en}",
+        f"Vtrim_clk trim_clk_src   0 {trim_clk}",
+        f"Vrst      trim_rst_src   0 {trim_rst}",
+        f"Vstart    trim_start_src 0 {trim_start}",
+    ])
+
+
+CONTROL = """
+.control
+set num_threads=1
+save {saves}
+tran 2n {stop}
+set wr_singlescale
+set wr_vecnames
+wrdata {table} {saves}
+.endc
+"""
+
+
+def control(table, saves, stop):
+    return CONTROL.format(table=table, saves=" ".join(saves), stop=stop)
+
+
+# ---------------------------------------------------------------- oscillator
+OSC_STOP = "6u"
+OSC_SETTLE = 3.0e-6
+
+
+def oscillator_frequency(name, code, temp=None, vdd=None, side=None):
+    """Frequency in Hz of the macro enabled at 0.2 us with a fused code."""
+    from comrel import measure
+    from comrel.spicedata import read_table
+
+    replace = None
+    if side:
+        replace = {"benches/fixture.spice": {"trim_fail comrel": f"trim_fail comrel side={side:.4f}"}}
+    body = macro_stimulus("{vdd}", "pwl(0 0 0.2u 0 0.201u {vdd})")
+    body += f"\n.param code={code}\n" + control(f"{name}.txt", ["v(clk)"], OSC_STOP)
+    folder = run(name, f"COMREL oscillator at code {code}", body, temp=temp, vdd=vdd,
+                 replace=replace)
+    table = read_table(folder / f"{name}.txt", ("time", "v(clk)"))
+    supply = float(vdd if vdd is not None else environment("SIGNOFF_VDD"))
+    return measure.frequency(table["time"], table["v(clk)"], supply, OSC_SETTLE)

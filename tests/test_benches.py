@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# test_benches.py  trim, frequency and drift bench arithmetic
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from comrel import drift, freq, measure, trim
+
+
+def trim_table(code, done=1.8, vdd=1.8):
+    time = np.linspace(0, 25e-6, 2501)
+    table = {"time": time, "v(trim_done)": np.full_like(time, done),
+             "v(trim_fail)": np.zeros_like(time)}
+    for index, pin in enumerate(trim.RESULT_PINS):
+        bit = (code >> (6 - index)) & 1
+        table[pin] = np.full_like(time, vdd * bit)
+    clk_phase = (time - 0.5e-6) % 1e-6
+    table["v(trim_clk)"] = np.where(clk_phase < 0.5e-6, vdd, 0.0)
+    strobe = np.zeros_like(time)
+    for step in range(7):
+        start = 11.0e-6 + 2e-6 * step
+        strobe[(time >= start) & (time < start + 1e-6)] = vdd
+    table["v(xdut.strobe)"] = strobe
+    table["v(vref)"] = np.full_like(time, 0.6)
+    table["v(rext)"] = 0.6 + 1e-3 * np.sin(time * 1e6)
+    return table
+
+
+def test_trim_result_reads_msb_first():
+    assert trim.trim_result(trim_table(97), 1.8) == (97, 0)
+
+
+def test_trim_result_needs_done():
+    with pytest.raises(measure.MeasureError):
+        trim.trim_result(trim_table(97, done=0.0), 1.8)
+
+
+def test_strobe_errors_count_and_values():
+    before, after = trim.strobe_errors(trim_table(64), 1.8)
+    assert len(before) == len(after) == 7
+    assert before[0] == pytest.approx(1e3 * 1e-3 * np.sin(11.0), abs=0.05)
+
+
+def test_parse_value_once():
+    assert trim.parse_value("rbank_ohm = 1.003e4\n", "rbank_ohm") == pytest.approx(10030.0)
+    with pytest.raises(measure.MeasureError):
+        trim.parse_value("rbank_ohm = 1\nrbank_ohm = 2\n", "rbank_ohm")
+    with pytest.raises(measure.MeasureError):
+        trim.parse_value("nothing here\n", "rbank_ohm")
+
+
+def test_typical_side_restores_the_capacitance():
+    ca, dw, side = 2.3e-15, 0.055, 38.6
+    small, large = freq.PROBE_SIDES_UM
+    c_small = ca * (small + dw) ** 2
+    c_large = ca * (large + dw) ** 2
+    corner_side = freq.typical_side(c_small, c_large, side)
+    typical = freq.TYPICAL_CA * (side + freq.TYPICAL_DW_UM) ** 2
+    assert ca * (corner_side + dw) ** 2 == pytest.approx(typical, rel=1e-9)
+    assert corner_side < side
+
+
+def test_drift_sign():
+    assert drift.drift_pct(3.9e6, 4.0e6) == pytest.approx(-2.5)
+    assert drift.drift_pct(4.1e6, 4.0e6) == pytest.approx(2.5)

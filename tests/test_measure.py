@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  clock, trim and mismatch figures
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from comrel import measure
+
+
+def square(frequency, duty, stop, supply=1.8, delay=0.0, step=0.1e-9):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    signal = np.where((phase < duty) & (time >= delay), supply, 0.0)
+    return time, signal
+
+
+# ---------------------------------------------------------------- edges
+def test_crossings_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    signal = time * 2.0
+    assert measure.crossings(time, signal, 0.5, rising=True) == pytest.approx([0.25])
+    assert measure.crossings(time, signal, 0.5, rising=False).size == 0
+
+
+def test_crossings_reject_unequal_arrays():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+def test_period_and_duty_of_a_known_clock():
+    time, clk = square(4e6, 0.3, 6e-6)
+    period, duty = measure.period_stats(time, clk, 1.8, start=1e-6)
+    assert 1.0 / period == pytest.approx(4e6, rel=1e-3)
+    assert duty == pytest.approx(0.3, abs=2e-3)
+
+
+def test_frequency_tells_half_rate():
+    time, clk = square(2e6, 0.5, 6e-6)
+    assert measure.frequency(time, clk, 1.8, start=1e-6) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_period_stats_needs_full_swing():
+    time, clk = square(4e6, 0.5, 6e-6, supply=0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.period_stats(time, clk, 1.8)
+
+
+def test_period_stats_needs_enough_cycles():
+    time, clk = square(4e6, 0.5, 0.6e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.period_stats(time, clk, 1.8)
+
+
+def test_first_full_cycle_after_a_late_start():
+    time, clk = square(4e6, 0.5, 4e-6, delay=1.0e-6)
+    # First rise at 1.0 us, next rise at 1.25 us.
+    assert measure.first_full_cycle(time, clk, 1.8, start=0.5e-6) == pytest.approx(0.75e-6, abs=1e-9)
+
+
+def test_first_full_cycle_ignores_a_runt():
+    time, clk = square(4e6, 0.5, 4e-6, delay=2.0e-6)
+    runt = (time > 0.5e-6) & (time < 0.6e-6)
+    clk[runt] = 1.0
+    assert measure.first_full_cycle(time, clk, 1.8) == pytest.approx(2.25e-6, abs=1e-9)
+
+
+def test_first_full_cycle_missing():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.first_full_cycle(time, np.zeros_like(time), 1.8)
+
+
+# ---------------------------------------------------------------- trim
+def test_decode_code_msb_first():
+    assert measure.decode_code([1.8, 1.8, 0, 0, 0, 0, 0], 1.8) == 96
+    assert measure.decode_code([0, 0, 0, 0, 0, 1.8, 1.8], 1.8) == 3
+
+
+def test_decode_code_rejects_a_mid_level():
+    with pytest.raises(measure.MeasureError):
+        measure.decode_code([1.8, 0.9, 0], 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.decode_code([], 1.8)
+
+
+def test_bank_error_sign_and_scale():
+    assert measure.bank_error_pct(10.1e3, 10e3) == pytest.approx(1.0)
+    assert measure.bank_error_pct(9.8e3, 10e3) == pytest.approx(-2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bank_error_pct(0.0, 10e3)
+
+
+# ---------------------------------------------------------------- mismatch
+def test_worst_code_keeps_the_sign_in_both_orders():
+    codes = np.array([0, 1, 2])
+    assert measure.worst_code(codes, [0.1, -0.3, 0.2]) == (1, -0.3)
+    assert measure.worst_code(codes[::-1], [0.2, -0.3, 0.1]) == (1, -0.3)
+    assert measure.worst_code(codes, [0.3, -0.1, 0.2]) == (0, 0.3)
+    assert measure.worst_code(codes[::-1], [0.2, -0.1, 0.3]) == (0, 0.3)
+
+
+def test_worst_code_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_code([0, 1], [0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_code([0, 1], [0.1, float("nan")])

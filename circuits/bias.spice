@@ -34,4 +34,8 @@ XMOP PB ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XMON NB onb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOS sense onb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* estimated wire loads, bias lines routed to every block
+Cwire_pb PB VDD 30f
+Cwire_nb NB VSS 30f
+
 .ends bias

@@ -20,4 +20,7 @@ XRL2 N6    VSS   VSS sky130_fd_pr__res_high_po W=2.85 L=42.58
 * filter, 5.0 pF MIM, bottom plate to VSS
 XCF  VTH   VSS   sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
+* estimated wire load, threshold to both comparators
+Cwire_vth VTH VSS 20f
+
 .ends divider

@@ -122,4 +122,10 @@ XMS11 psink NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2
 XMGN pdio pre GATE VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGP pdio preb GATE VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* estimated wire loads, outputs routed to the array, pin and core
+Cwire_bank BANKTOP VSS 15f
+Cwire_rep  REPTOP  VSS 15f
+Cwire_rext REXT    VSS 50f   $ to the pad
+Cwire_ichg ICHG    VSS 10f
+
 .ends mirror

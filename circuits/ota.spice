@@ -77,4 +77,9 @@ XMOZ z ON VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1
 XMOX x onb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMOQ xqd onb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* estimated wire loads
+Cwire_gate GATE VSS 30f   $ gate line to the mirror
+Cwire_inp  inp  VSS 5f    $ mux to the pair
+Cwire_x    x    VSS 3f
+
 .ends ota

@@ -45,8 +45,9 @@ def local_copy(folder, relative, replace=None):
     return target
 
 
-def deck_text(folder, title, body, macro=True, temp=None, vdd=None, replace=None):
-    lines = [title, f".include {environment('SIGNOFF_HEADER')}",
+def deck_text(folder, title, body, macro=True, temp=None, vdd=None, replace=None,
+              header=None):
+    lines = [title, f".include {header or environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}"]
     if temp is not None:
         lines.append(f".temp {temp}")
@@ -58,12 +59,12 @@ def deck_text(folder, title, body, macro=True, temp=None, vdd=None, replace=None
     return "\n".join(lines)
 
 
-def run(name, title, body, macro=True, temp=None, vdd=None, replace=None):
+def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header=None):
     """Run one deck in the run folder; returns the folder."""
     folder = run_dir()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    deck.write_text(deck_text(folder, title, body, macro, temp, vdd, replace))
+    deck.write_text(deck_text(folder, title, body, macro, temp, vdd, replace, header))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
@@ -109,7 +110,7 @@ OSC_STOP = "6u"
 OSC_SETTLE = 3.0e-6
 
 
-def oscillator_frequency(name, code, temp=None, vdd=None, side=None):
+def oscillator_frequency(name, code, temp=None, vdd=None, side=None, header=None):
     """Frequency in Hz of the macro enabled at 0.2 us with a fused code."""
     from comrel import measure
     from comrel.spicedata import read_table
@@ -120,7 +121,7 @@ def oscillator_frequency(name, code, temp=None, vdd=None, side=None):
     body = macro_stimulus("{vdd}", "pwl(0 0 0.2u 0 0.201u {vdd})")
     body += f"\n.param code={code}\n" + control(f"{name}.txt", ["v(clk)"], OSC_STOP)
     folder = run(name, f"COMREL oscillator at code {code}", body, temp=temp, vdd=vdd,
-                 replace=replace)
+                 replace=replace, header=header)
     table = read_table(folder / f"{name}.txt", ("time", "v(clk)"))
     supply = float(vdd if vdd is not None else environment("SIGNOFF_VDD"))
     return measure.frequency(table["time"], table["v(clk)"], supply, OSC_SETTLE)

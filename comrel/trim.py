@@ -71,7 +71,7 @@ def parse_value(text, name):
 
 
 # ---------------------------------------------------------------- runs
-def run_trim(entry, rext_case, temp=None, vdd=None):
+def run_trim(entry, rext_case, temp=None, vdd=None, header=None):
     stimulus = ENTRIES[entry]
     body = simulate.macro_stimulus("{vdd}", stimulus["en"], CLOCK, stimulus["rst"],
                                    stimulus["start"])
@@ -79,7 +79,7 @@ def run_trim(entry, rext_case, temp=None, vdd=None):
     table_name = f"trim_{entry}.txt"
     body += simulate.control(table_name, TRIM_SAVES, stimulus["stop"])
     folder = simulate.run(f"trim_{entry}", f"COMREL trim from {entry}, REXT {rext_case}", body,
-                          temp=temp, vdd=vdd)
+                          temp=temp, vdd=vdd, header=header)
     return read_table(folder / table_name, ["time"] + TRIM_SAVES)
 
 

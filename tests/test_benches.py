@@ -64,3 +64,32 @@ def test_typical_side_restores_the_capacitance():
 def test_drift_sign():
     assert drift.drift_pct(3.9e6, 4.0e6) == pytest.approx(-2.5)
     assert drift.drift_pct(4.1e6, 4.0e6) == pytest.approx(2.5)
+
+
+def test_crossed_header_scales_one_sheet(tmp_path, monkeypatch):
+    from comrel import crossed
+
+    parameters = tmp_path / "parameters_res_nom.spice"
+    parameters.write_text(".param sw_rp1 = {48.2+corner_factor*0.0}\n"
+                          ".param sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*0.0} + x\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".param corner_factor=1\n.include {parameters}\n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    result = crossed.crossed_header(tmp_path, 0.856)
+    text = result.read_text()
+    assert str(parameters) not in text
+    copy = tmp_path / "res_sheet_0.856.spice"
+    assert f".include {copy}" in text
+    scaled = copy.read_text()
+    assert "{278.2000+corner_factor*0.0}" in scaled
+    assert "{48.2+corner_factor*0.0}" in scaled
+
+
+def test_crossed_header_needs_the_parameter_file(tmp_path, monkeypatch):
+    from comrel import crossed
+
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(measure.MeasureError):
+        crossed.crossed_header(tmp_path, 0.856)

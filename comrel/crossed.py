@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# crossed.py  frequency after trim with the two poly sheets crossed
+# ----------------------------------------------------------------------------
+"""Runs as ``python3 -m comrel.crossed`` at tt. The kit's res corners move the
+res_high_po and res_generic_po sheets together, so this bench moves the
+res_high_po sheet alone to the ends of its spread, trims at 27 C and runs the
+macro with the code found."""
+
+import re
+import sys
+from pathlib import Path
+
+from comrel import measure, simulate, trim
+
+SHEET_PARAMETER = "sw_sky130_fd_pr__res_high_po_rs"
+NOMINAL_FILE = "parameters_res_nom.spice"
+SHEET_FACTORS = (0.856, 1.135)
+TRIM_TEMP_C = 27
+
+
+def crossed_header(folder, factor):
+    """The run's header with the res_high_po sheet alone scaled by factor."""
+    header = Path(simulate.environment("SIGNOFF_HEADER"))
+    text = header.read_text()
+    found = re.findall(rf"^\.include (\S*{NOMINAL_FILE})$", text, flags=re.M)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the header does not include {NOMINAL_FILE} once")
+    parameters = Path(found[0]).read_text()
+    pattern = rf"^(\.param {SHEET_PARAMETER} = \{{)([0-9.]+)"
+    if len(re.findall(pattern, parameters, flags=re.M)) != 1:
+        raise measure.MeasureError(f"{SHEET_PARAMETER} is not defined once in {found[0]}")
+    scaled = re.sub(pattern, lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.4f}",
+                    parameters, flags=re.M)
+    # A later .param does not override the kit's value, so the file is replaced.
+    copy = folder / f"res_sheet_{factor:.3f}.spice"
+    copy.write_text(scaled)
+    target = folder / f"header_sheet_{factor:.3f}.spice"
+    target.write_text(text.replace(found[0], str(copy)))
+    return target
+
+
+def main(argv):
+    folder = simulate.run_dir()
+    vdd = float(simulate.environment("SIGNOFF_VDD"))
+    for factor in SHEET_FACTORS:
+        header = crossed_header(folder, factor)
+        label = f"{factor:.3f}".replace(".", "p")
+        table = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, header=header)
+        code, _ = trim.trim_result(table, vdd)
+        print(f"trim_code_{label} = {code}")
+        frequency = simulate.oscillator_frequency(f"crossed_{label}", code, temp=TRIM_TEMP_C,
+                                                  header=header)
+        print(f"freq_mhz = {frequency * 1e-6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

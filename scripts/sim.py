@@ -40,6 +40,11 @@ def header_text(corner, vdd, temp):
             f".temp {temp}\n.param vdd={vdd}\n")
 
 
+def write_spiceinit(folder):
+    """The kit's models need HSPICE compatibility; signoff sets it for its own runs."""
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+
+
 def prepare(folder, corner="tt", vdd=1.8, temp=27):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     header = folder / "header.spice"
@@ -48,8 +53,7 @@ def prepare(folder, corner="tt", vdd=1.8, temp=27):
     includes = [ROOT / "circuits" / f"{cell}.spice" for cell in LEAF_CELLS]
     includes.append(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     netlist.write_text("".join(f".include {path}\n" for path in includes))
-    # The kit's models need HSPICE compatibility; signoff sets it for its own runs.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    write_spiceinit(folder)
     os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(vdd))
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from sim import header_text, prepare  # noqa: E402
+from sim import header_text, prepare, write_spiceinit  # noqa: E402
 from comrel import post, simulate, trim  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
@@ -49,6 +49,7 @@ def printed(log, names):
 def run_block(deck, names, cases):
     folder = OUT / Path(deck).stem
     folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
     rows = []
     for corner, vdd, temp in cases:
         path = block_deck(deck, corner, vdd, temp, folder)

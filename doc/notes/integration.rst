@@ -53,3 +53,11 @@ bringing the blocks together, and each note gives the cause and the fix.
     The operating point failed at ss, -40 C with a singular body node in the
     pin pull-down, a single nfet_01v8 of L = 20 um. The pull-down is now two
     L = 8 um devices in series, which the model handles at every corner.
+
+2.7 Kit sheet parameter not overridden
+    The first attempt to move the res_high_po sheet alone redefined its kit
+    parameter after the model lines, and then with alterparam. The divider
+    ratio did not move in either case, because the redefined parameter kept
+    its library value. The crossed-sheet bench now writes a run-time copy of
+    the kit's nominal resistor parameter file with the one sheet scaled, and
+    includes it in place of the original.

@@ -89,7 +89,8 @@ Python 3 with the packages in `requirements.txt`.
 | `make trim-rext` | trim at tt with REXT open and shorted (TRIM_FAIL expected) |
 | `make match-steps` | largest bank step over all codes at ss and ff |
 
-The sweeps write `build/sweeps/NAME.csv` and are not run in CI.
+The sweeps write `build/sweeps/NAME.csv` and are not run in CI; their last
+results are typed into `doc/sweeps.rst`.
 
 ## 4 Ports
 

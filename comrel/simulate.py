@@ -4,6 +4,7 @@
 """Writes a deck around the signoff header and netlist and runs ngspice."""
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,6 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Files that a macro deck includes after the header and the leaf cells.
 MACRO_FILES = ("circuits/trim_logic.spice", "circuits/comrel.spice", "benches/fixture.spice")
+
+# The controller's compiled model, as trim_logic.spice names it.
+LOGIC_MODEL = "$ROOT/build/logic/trim_logic"
+
+# Lines of an ngspice log that void a run.
+FAILURES = ("error", "simulation interrupted", "unable to open", "mismatched xspice")
 
 
 class SimulationError(RuntimeError):
@@ -35,7 +42,13 @@ def local_copy(folder, relative, replace=None):
 
     replace maps a file's relative path to {old text: new text}.
     """
-    text = (ROOT / relative).read_text().replace("$ROOT", str(ROOT))
+    text = (ROOT / relative).read_text()
+    if LOGIC_MODEL in text:
+        # ngspice lowercases the strings of a model line, so the compiled
+        # controller is copied into the run folder under a lower-case name.
+        shutil.copyfile(ROOT / LOGIC_MODEL.replace("$ROOT/", ""), folder / "trim_logic.vvp")
+        text = text.replace(LOGIC_MODEL, "trim_logic.vvp")
+    text = text.replace("$ROOT", str(ROOT))
     for old, new in (replace or {}).get(relative, {}).items():
         if old not in text:
             raise SimulationError(f"{relative}: no '{old}' to replace")
@@ -73,7 +86,7 @@ def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered:
+        if lowered.startswith(FAILURES[0]) or any(word in lowered for word in FAILURES[1:]):
             raise SimulationError(f"{deck}: {line.strip()}")
     return folder
 

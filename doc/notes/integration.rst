@@ -61,3 +61,13 @@ bringing the blocks together, and each note gives the cause and the fix.
     its library value. The crossed-sheet bench now writes a run-time copy of
     the kit's nominal resistor parameter file with the one sheet scaled, and
     includes it in place of the original.
+
+2.8 Controller not loaded from a path with capitals
+    In a checkout whose path held capitals, every command bench ran without
+    the controller: ngspice lowercases the strings of a model line, so the
+    co-simulation could not open its compiled model, warned of zero ports and
+    went on. The trims reported no result, the drift runs never enabled the
+    oscillator, and two runs hung in the co-simulation's thread hand-over.
+    The command benches now copy the compiled controller into the run folder
+    under a lower-case name, and a log that reports a file it cannot open or
+    a port count that does not match now voids the run.

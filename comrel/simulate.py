@@ -16,8 +16,10 @@ MACRO_FILES = ("circuits/trim_logic.spice", "circuits/comrel.spice", "benches/fi
 # The controller's compiled model, as trim_logic.spice names it.
 LOGIC_MODEL = "$ROOT/build/logic/trim_logic"
 
-# Lines of an ngspice log that void a run.
-FAILURES = ("error", "simulation interrupted", "unable to open", "mismatched xspice")
+# Lines of an ngspice log that void a run: those that start with the first
+# word, and those that hold any of the others.
+FAILURE_START = "error"
+FAILURE_WORDS = ("simulation interrupted", "unable to open", "mismatched xspice")
 
 
 class SimulationError(RuntimeError):
@@ -86,7 +88,7 @@ def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith(FAILURES[0]) or any(word in lowered for word in FAILURES[1:]):
+        if lowered.startswith(FAILURE_START) or any(word in lowered for word in FAILURE_WORDS):
             raise SimulationError(f"{deck}: {line.strip()}")
     return folder
 

@@ -59,9 +59,9 @@ def table(report, path):
         else:
             found = [note for note in notes if note.startswith(f"stretch row {name}")]
             figure = found[0].split(": ", 1)[-1] if found else "not in the report"
-            status = "stretch, not built" if "no [[bench]]" in figure else "stretch"
+            status = "stretch"
             if "no [[bench]]" in figure:
-                figure = "no bench yet"
+                status, figure = "stretch, not built", "no bench yet"
         lines.append(f"| {name} | {limit_text(row)} | {figure} | {status} |")
     return "\n".join(lines)
 

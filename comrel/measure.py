@@ -124,3 +124,22 @@ def worst_code(codes, values):
         raise MeasureError("non-finite mismatch value")
     index = int(np.argmax(np.abs(values)))
     return int(codes[index]), float(values[index])
+
+
+def bank_steps(resistance):
+    """Largest and smallest step in percent of the bank between neighbouring codes.
+
+    A step is the rise of conductance from one code to the next. The bank must
+    be monotonic, so a negative step fails in either direction of the sweep.
+    """
+    resistance = np.asarray(resistance, dtype=float)
+    if resistance.ndim != 1 or resistance.size < 2:
+        raise MeasureError("a bank needs two or more codes")
+    if not np.all(np.isfinite(resistance)) or np.any(resistance <= 0):
+        raise MeasureError("bank resistance must be positive and finite")
+    steps = 100.0 * (resistance[:-1] / resistance[1:] - 1.0)
+    smallest = float(steps.min())
+    if smallest < 0:
+        code = int(np.argmin(steps))
+        raise MeasureError(f"bank not monotonic: {smallest:.4g}% from code {code} to {code + 1}")
+    return float(steps.max()), smallest

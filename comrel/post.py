@@ -82,9 +82,9 @@ def match(folder, vdd):
     if not np.array_equal(codes, np.arange(128)):
         raise measure.MeasureError("the sweep does not cover codes 0 to 127")
     code, worst = measure.worst_code(codes, table["mismatch"])
-    steps = 100.0 * (table["rbank"][:-1] / table["rbank"][1:] - 1.0)
+    largest, smallest = measure.bank_steps(table["rbank"])
     return [("mismatch_pct", worst), ("worst_code", code),
-            ("max_step_pct", float(steps.max()))]
+            ("max_step_pct", largest), ("min_step_pct", smallest)]
 
 
 BENCHES = {"osc": osc, "supply": supply, "startup": startup, "idd": idd, "match": match}

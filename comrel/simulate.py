@@ -17,9 +17,13 @@ MACRO_FILES = ("circuits/trim_logic.spice", "circuits/comrel.spice", "benches/fi
 LOGIC_MODEL = "$ROOT/build/logic/trim_logic"
 
 # Lines of an ngspice log that void a run: those that start with the first
-# word, and those that hold any of the others.
+# word, and those that hold any of the others. ngspice can abort a transient
+# and still exit 0 with part of a table written.
 FAILURE_START = "error"
-FAILURE_WORDS = ("simulation interrupted", "unable to open", "mismatched xspice")
+FAILURE_WORDS = ("simulation interrupted", "unable to open", "mismatched xspice",
+                 "timestep too small", "simulation(s) aborted", "undefined parameter",
+                 "cannot compute substitute", "too few parameters", "too many parameters",
+                 "fatal error", "unknown subckt", "no such vector")
 
 
 class SimulationError(RuntimeError):
@@ -74,11 +78,26 @@ def deck_text(folder, title, body, macro=True, temp=None, vdd=None, replace=None
     return "\n".join(lines)
 
 
-def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header=None):
-    """Run one deck in the run folder; returns the folder."""
+def check_log(deck, text):
+    """Raise on the first line of an ngspice log that voids the run."""
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith(FAILURE_START) or any(word in lowered for word in FAILURE_WORDS):
+            raise SimulationError(f"{deck}: {line.strip()}")
+
+
+def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header=None,
+        tables=()):
+    """Run one deck in the run folder; returns the folder.
+
+    tables are the files that the deck writes. They are removed before the
+    run, so that a run that writes none can never be read in place of it.
+    """
     folder = run_dir()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    for table in tables:
+        (folder / table).unlink(missing_ok=True)
     deck.write_text(deck_text(folder, title, body, macro, temp, vdd, replace, header))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
@@ -86,10 +105,10 @@ def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith(FAILURE_START) or any(word in lowered for word in FAILURE_WORDS):
-            raise SimulationError(f"{deck}: {line.strip()}")
+    check_log(deck, text)
+    missing = [table for table in tables if not (folder / table).is_file()]
+    if missing:
+        raise SimulationError(f"{deck}: wrote no {', '.join(missing)}")
     return folder
 
 
@@ -136,7 +155,7 @@ def oscillator_frequency(name, code, temp=None, vdd=None, side=None, header=None
     body = macro_stimulus("{vdd}", "pwl(0 0 0.2u 0 0.201u {vdd})")
     body += f"\n.param code={code}\n" + control(f"{name}.txt", ["v(clk)"], OSC_STOP)
     folder = run(name, f"COMREL oscillator at code {code}", body, temp=temp, vdd=vdd,
-                 replace=replace, header=header)
+                 replace=replace, header=header, tables=[f"{name}.txt"])
     table = read_table(folder / f"{name}.txt", ("time", "v(clk)"))
     supply = float(vdd if vdd is not None else environment("SIGNOFF_VDD"))
     return measure.frequency(table["time"], table["v(clk)"], supply, OSC_SETTLE)

@@ -71,15 +71,17 @@ def parse_value(text, name):
 
 
 # ---------------------------------------------------------------- runs
-def run_trim(entry, rext_case, temp=None, vdd=None, header=None):
+def run_trim(entry, rext_case, temp=None, vdd=None, header=None, name=None):
+    """Trim table of one run; name defaults to trim_ENTRY."""
+    name = name or f"trim_{entry}"
     stimulus = ENTRIES[entry]
     body = simulate.macro_stimulus("{vdd}", stimulus["en"], CLOCK, stimulus["rst"],
                                    stimulus["start"])
     body += "\n" + REXT_CASES[rext_case]
-    table_name = f"trim_{entry}.txt"
+    table_name = f"{name}.txt"
     body += simulate.control(table_name, TRIM_SAVES, stimulus["stop"])
-    folder = simulate.run(f"trim_{entry}", f"COMREL trim from {entry}, REXT {rext_case}", body,
-                          temp=temp, vdd=vdd, header=header)
+    folder = simulate.run(name, f"COMREL trim from {entry}, REXT {rext_case}", body,
+                          temp=temp, vdd=vdd, header=header, tables=[table_name])
     return read_table(folder / table_name, ["time"] + TRIM_SAVES)
 
 

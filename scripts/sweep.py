@@ -98,7 +98,8 @@ def match_steps():
         body = (ROOT / "benches/match.sp").read_text().split("\n", 1)[1]
         simulate.run("match", "COMREL match bench at a corner", body, macro=False)
         figures = dict(post.match(folder, CORNERS[corner]))
-        rows.append({"corner": corner, "max_step_pct": figures["max_step_pct"]})
+        rows.append({"corner": corner, "max_step_pct": figures["max_step_pct"],
+                     "min_step_pct": figures["min_step_pct"]})
     return rows
 
 

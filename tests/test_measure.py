@@ -105,3 +105,26 @@ def test_worst_code_rejects_bad_input():
         measure.worst_code([0, 1], [0.1])
     with pytest.raises(measure.MeasureError):
         measure.worst_code([0, 1], [0.1, float("nan")])
+
+
+# ---------------------------------------------------------------- bank steps
+def test_bank_steps_both_directions():
+    conductance = np.array([1.0, 1.01, 1.015, 1.03])
+    largest, smallest = measure.bank_steps(1.0 / conductance)
+    assert largest == pytest.approx(100 * (1.03 / 1.015 - 1))
+    assert smallest == pytest.approx(100 * (1.015 / 1.01 - 1))
+
+
+def test_bank_steps_fail_on_a_negative_step():
+    conductance = np.array([1.0, 1.02, 1.01, 1.03])
+    with pytest.raises(measure.MeasureError, match="not monotonic"):
+        measure.bank_steps(1.0 / conductance)
+    with pytest.raises(measure.MeasureError, match="not monotonic"):
+        measure.bank_steps(1.0 / np.array([1.0, 1.01, 1.03, 1.02]))
+
+
+def test_bank_steps_missing_input():
+    with pytest.raises(measure.MeasureError):
+        measure.bank_steps([10e3])
+    with pytest.raises(measure.MeasureError):
+        measure.bank_steps([10e3, float("nan"), 9e3])

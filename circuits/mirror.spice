@@ -23,7 +23,7 @@ XMIN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 
 * cascode bias
 XMCB casc NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, 2.5 uA
-XRCB VDD cbs VSS sky130_fd_pr__res_high_po w=0.35 l=360  $ 360 kohm, source Vds above Vdsat at ss
+XRCB VDD cbs VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ 300 kohm, splits the headroom between source (ss, -40 C) and cascode (ff, 85 C) at 1.62 V
 XMCD casc casc cbs VDD sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ cascode density
 XMCO casc ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

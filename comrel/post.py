@@ -13,11 +13,9 @@ from comrel import measure
 from comrel.spicedata import read_table
 
 # ---------------------------------------------------------------- windows
-# Times follow the stimulus of each deck in benches/.
+# Times follow the stimulus of each deck in benches/ and of comrel/supply.py.
 OSC_SETTLE = 3.0e-6
 SUPPLY_WINDOWS = {1.8: (3e-6, 5e-6), 1.62: (7e-6, 9e-6), 1.98: (11e-6, 13e-6)}
-STARTUP_ENABLE = 13.0e-6
-STARTUP_PULSE_END = 20.2e-6
 IDD_WINDOW = (3e-6, 6e-6)
 
 
@@ -45,8 +43,9 @@ def osc(folder, vdd):
     return [("freq_mhz", 1e-6 / period), ("duty_pct", 100.0 * duty)]
 
 
-def supply(folder, vdd):
-    table = read_table(folder / "supply.txt", ("time", "v(clk)"))
+def supply(path):
+    """Frequency at each supply level of a stepped run, and the change."""
+    table = read_table(path, ("time", "v(clk)"))
     freq = {}
     for volts, (start, stop) in SUPPLY_WINDOWS.items():
         time, clk = window(table, "v(clk)", start, stop)
@@ -55,17 +54,6 @@ def supply(folder, vdd):
     figures = [(f"freq_{volts:.2f}v_mhz".replace(".", "p", 1), f * 1e-6)
                for volts, f in sorted(freq.items())]
     return figures + [("change_pct", 100.0 * spread / freq[1.8])]
-
-
-def startup(folder, vdd):
-    table = read_table(folder / "startup.txt", ("time", "v(clk)", "v(vdd)"))
-    time, clk = table["time"], table["v(clk)"]
-    ramp_done = measure.crossings(time, table["v(vdd)"], 0.9 * vdd, rising=True)
-    if ramp_done.size == 0:
-        raise measure.MeasureError("the supply never reaches 90%")
-    starts = [ramp_done[0], STARTUP_ENABLE, STARTUP_PULSE_END]
-    return [("startup_us", 1e6 * measure.first_full_cycle(time, clk, vdd, start))
-            for start in starts]
 
 
 def idd(folder, vdd):
@@ -87,7 +75,7 @@ def match(folder, vdd):
             ("max_step_pct", largest), ("min_step_pct", smallest)]
 
 
-BENCHES = {"osc": osc, "supply": supply, "startup": startup, "idd": idd, "match": match}
+BENCHES = {"osc": osc, "idd": idd, "match": match}
 
 
 def main(argv):

@@ -31,11 +31,14 @@ module trim_logic (
   );
 
   // Power-up state: +preset_busy_ns=N holds the busy flop's output high for
-  // the first N ns, as a flop that powers up set would.
+  // N ns, as a flop that powers up set would, from 0 or from
+  // +preset_busy_from_ns=T.
   integer preset_ns;
+  integer preset_from_ns;
   initial begin
     if ($value$plusargs("preset_busy_ns=%d", preset_ns)) begin
-      force controller.busy = 1'b1;
+      if (!$value$plusargs("preset_busy_from_ns=%d", preset_from_ns)) preset_from_ns = 0;
+      #(preset_from_ns) force controller.busy = 1'b1;
       #(preset_ns) release controller.busy;
     end
   end

@@ -51,20 +51,8 @@ def test_supply_change_from_three_windows(tmp_path):
     phase = np.cumsum(frequency) * 0.1e-9
     clk = np.where(phase % 1.0 < 0.5, supply, 0.0)
     write_table(tmp_path / "supply.txt", {"time": time, "v(clk)": clk})
-    figures = dict(post.supply(tmp_path, 1.8))
+    figures = dict(post.supply(tmp_path / "supply.txt"))
     assert figures["change_pct"] == pytest.approx(100 * 0.06 / 4.0, rel=0.02)
-
-
-def test_startup_cases(tmp_path):
-    time = np.arange(0, 24e-6, 0.2e-9)
-    vdd = np.clip(time / 5e-6, 0, 1) * 1.8
-    clk = clock(time, 4e6, start=6e-6)
-    clk[(time > 12e-6) & (time < 14e-6)] = 0.0
-    write_table(tmp_path / "startup.txt", {"time": time, "v(clk)": clk, "v(vdd)": vdd})
-    figures = [value for name, value in post.startup(tmp_path, 1.8)]
-    assert figures[0] == pytest.approx(6.25 - 4.5, abs=0.01)
-    assert figures[1] == pytest.approx(1.25, abs=0.01)
-    assert figures[2] < 0.3
 
 
 def test_idd_average(tmp_path):

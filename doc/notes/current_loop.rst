@@ -80,6 +80,20 @@ both measures the capacitor starts close to its final charge.
     negative Pclm. The weak start-up pull-up is made of three L = 8 um devices
     in series instead.
 
+2.9 Cascode headroom hot at low supply
+    The cascode gate sits an I R drop of the bias current and one lvt Vsg
+    below VDD. The drop rises with temperature and does not follow VDD, so at
+    ff, 85 C, 1.62 V the bank, REXT and replica cascodes were 4 mV inside
+    saturation (Vsd - Vdsat of -3.8 mV, mirror bench with ICHG at its run-mode
+    voltage). The bias resistor was shortened from 360 to 300 kohm, which
+    moves headroom from the sources to the cascodes. Over tt, ss and ff at
+    -40 and 85 C and 1.62 and 1.98 V the smallest margins are then 41 mV for
+    the sources (ss, -40 C, 1.62 V) and 28 mV for the cascodes (ff, 85 C,
+    1.62 V), both from ``signoff sim signoff/comrel.toml mirror --samples 0``
+    with ``--at`` each supply and temperature. The margins are thin because
+    the drop tracks neither VDD nor the devices' Vt. A cascode bias from a
+    replica of the degenerated source would track both.
+
 3 Open items
 ------------
 

@@ -13,7 +13,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic sim test unit signoff blocks comp-sweep divider-corners trim-rext \
+.PHONY: all logic layout sim test unit signoff blocks comp-sweep divider-corners trim-rext \
         match-steps clean
 
 all: logic
@@ -32,6 +32,23 @@ logic: $(BUILD)/logic/trim_logic
 circuits/array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
 
+# ---------------------------------------------------------------- layout
+# Magic reports a script error in its log and still exits 0.
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/array.gds doc/figures/array_layout.png
+
+$(BUILD)/layout/array.gds: layout/array.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && ARRAY_GDS=array.gds $(MAGIC) $(CURDIR)/layout/array.tcl > magic.log 2>&1
+	! grep -q "^Error" $(BUILD)/layout/magic.log
+	test -s $@
+
+doc/figures/array_layout.png: $(BUILD)/layout/array.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # ---------------------------------------------------------------- simulation
 sim: logic
 	$(PYTHON) scripts/sim.py --plot doc/figures/clock_tt.png
@@ -40,7 +57,7 @@ sim: logic
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: logic unit signoff

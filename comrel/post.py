@@ -64,6 +64,27 @@ def idd(folder, vdd):
     return [("idd_ua", 1e6 * average)]
 
 
+BANK_CODES = (0, 64, 127)
+
+
+def bank_at(codes, resistance, wanted=BANK_CODES):
+    """Bank resistance in kohm at each wanted code, as (name, value) figures."""
+    codes = np.asarray(codes)
+    resistance = np.asarray(resistance, dtype=float)
+    if codes.shape != resistance.shape:
+        raise measure.MeasureError("codes and resistance must be equal arrays")
+    figures = []
+    for code in wanted:
+        rows = np.flatnonzero(codes == code)
+        if rows.size != 1:
+            raise measure.MeasureError(f"code {code} is not in the sweep exactly once")
+        value = resistance[rows[0]]
+        if not np.isfinite(value) or value <= 0:
+            raise measure.MeasureError(f"bank resistance at code {code} is not positive")
+        figures.append((f"rbank{code}_kohm", 1e-3 * float(value)))
+    return figures
+
+
 def match(folder, vdd):
     table = read_table(folder / "match.txt", ("v-sweep", "mismatch", "rbank"))
     codes = np.rint(table["v-sweep"]).astype(int)
@@ -72,7 +93,8 @@ def match(folder, vdd):
     code, worst = measure.worst_code(codes, table["mismatch"])
     largest, smallest = measure.bank_steps(table["rbank"])
     return [("mismatch_pct", worst), ("worst_code", code),
-            ("max_step_pct", largest), ("min_step_pct", smallest)]
+            ("max_step_pct", largest), ("min_step_pct", smallest)] + \
+        bank_at(codes, table["rbank"])
 
 
 BENCHES = {"osc": osc, "idd": idd, "match": match}

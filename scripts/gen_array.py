@@ -79,8 +79,6 @@ def netlist():
         out += ["", "* " + "-" * 20 + f" {side}"]
         for branch in BRANCHES:
             out += branch_lines(side, top, code, *branch)
-    out += ["", "* estimated wire loads of the top straps",
-            "Cwire_bank BANKTOP VSS 40f", "Cwire_rep REPTOP VSS 40f"]
     out += ["", ".ends array", ""]
     return "\n".join(out)
 

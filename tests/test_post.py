@@ -79,3 +79,23 @@ def test_match_needs_every_code(tmp_path):
                                          "rbank": codes + 1})
     with pytest.raises(measure.MeasureError):
         post.match(tmp_path, 1.8)
+
+
+def test_bank_at_known_codes():
+    codes = np.arange(128)
+    rbank = 1.0 / (1 / 12.1e3 + codes / (64 * 58.4e3))
+    figures = dict(post.bank_at(codes, rbank))
+    assert figures["rbank0_kohm"] == pytest.approx(12.1)
+    assert figures["rbank64_kohm"] == pytest.approx(1 / (1 / 12.1 + 1 / 58.4))
+    assert figures["rbank127_kohm"] == pytest.approx(1 / (1 / 12.1 + 127 / (64 * 58.4)))
+
+
+def test_bank_at_refuses_bad_tables():
+    codes = np.arange(128)
+    rbank = np.full(128, 10e3)
+    with pytest.raises(measure.MeasureError):
+        post.bank_at(codes, -rbank)
+    with pytest.raises(measure.MeasureError):
+        post.bank_at(codes[:127], rbank[:127])
+    with pytest.raises(measure.MeasureError):
+        post.bank_at(codes, rbank[:127])

@@ -5,25 +5,33 @@
 #       layout/array.tcl   (writes $env(ARRAY_GDS))
 
 # ---------------------------------------------------------------- geometry
-# um; the unit generator draws its contact heads 30.865 um from the centre
-set pitch       0.83
-set head        30.865
-set head_inner  28.76
-set track_pitch 0.8
-set track_width 0.4
-set dummies     2
-set device_pitch 6.0
+# um. The unit generator draws its head metal1 from 28.76 to 30.865 um off
+# the centre, and the 2 um dummy's from 0.945 to 3.05 um.
+set pitch         0.83
+set head          30.865
+set head_inner    28.76
+set dummy_length  2.0
+set dummy_head    3.05
+set dummy_inner   0.945
+set dummy_half    3.28
+set gap           0.6
+set track_pitch   0.56
+set track_width   0.38
+set riser_width   0.4
+set end_dummies   2
+set device_pitch  6.0
+set rows          3
 
 # ---------------------------------------------------------------- pattern
-# Left half of the row, outer end to centre. Each entry places one bank and
-# one replica string side by side; the right half is the mirror image, and a
-# half string is completed by its mirror through a mid node.
-set plan {
-    b0 half 64  b1 half 32  b2 half 16  b3 half 8  b4 half 4
-    b6 full 4   b6 full 4   b5 full 6   b5 half 6
-}
-for {set string 0} {$string < 14} {incr string} {lappend plan r0 full 6}
-lappend plan r0 half 6
+# plan(0) fills the bottom row from left to right, and the top row is its
+# image turned through 180 degrees. plan(1) fills the left half of the centre
+# row from its outer end, and the right half is its mirror image. Each entry
+# places one bank and one replica string side by side, and a half string is
+# completed by its image through a mid node. Strings of the centre row are
+# entered from the top and bottom in turn, to balance the two inner channels.
+set plan(0) {b2 half 16  b4 half 4  b6 full 4  b6 full 4  b5 full 6  r0 half 6}
+for {set string 0} {$string < 14} {incr string} {lappend plan(0) r0 full 6}
+set plan(1) {b0 half 64  b1 half 32  b3 half 8  b5 half 6}
 
 set branches {r0 b6 b5 b4 b3 b2 b1 b0}
 set switch_width {b6 10 b5 5 b4 2.5 b3 1 b2 1 b1 1 b0 1}
@@ -41,14 +49,22 @@ proc via {kind x y} {
         [um [expr {$x + $half}]] [um [expr {$y + $half}]]
     sky130::via${kind}_draw
 }
+proc stack {x y} {
+    via 1 $x $y
+    via 2 $x $y
+}
 
 # ---------------------------------------------------------------- device cells
-cellname create unit
-load unit
-set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-dict set params l 57.63
-dict set params guard 0
-sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+proc resistor {cell length} {
+    cellname create $cell
+    load $cell
+    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
+    dict set params l $length
+    dict set params guard 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+}
+resistor unit 57.63
+resistor dummy $dummy_length
 
 cellname create piece
 load piece
@@ -80,108 +96,164 @@ foreach width [lsort -unique [dict values $switch_width]] {
 cellname create array
 load array
 
-# ---------------------------------------------------------------- netlist of the row
-# Unit k of a string is entered at the top when k is even. term maps
-# "column end" to its net.
-set count [expr {2 * $dummies}]
-foreach {branch kind units} $plan {
-    incr count [expr {4 * ($kind eq "half" ? $units / 2 : $units)}]
-}
-set columns $count
-set internal 0
-
-proc chain {cols first last} {
+# ---------------------------------------------------------------- netlist of the array
+# A unit's place is "row column", and term maps "row column end" to its net.
+# The first unit of a string is entered at the given end.
+proc chain {places first last end} {
     global term internal
     set net $first
-    set n [llength $cols]
-    for {set k 0} {$k < $n} {incr k} {
-        set column [lindex $cols $k]
-        dict set term "$column [expr {$k % 2 ? "b" : "t"}]" $net
-        set net [expr {$k == $n - 1 ? $last : "n[incr internal]"}]
-        dict set term "$column [expr {$k % 2 ? "t" : "b"}]" $net
+    set count [llength $places]
+    for {set k 0} {$k < $count} {incr k} {
+        set exit [dict get {t b b t} $end]
+        dict set term "[lindex $places $k] $end" $net
+        set net [expr {$k == $count - 1 ? $last : "n[incr internal]"}]
+        dict set term "[lindex $places $k] $exit" $net
+        set end $exit
     }
+}
+
+proc width {entries} {
+    set sum 0
+    foreach {branch kind units} $entries {
+        incr sum [expr {2 * ($kind eq "half" ? $units / 2 : $units)}]
+    }
+    return $sum
+}
+set active(0) [width $plan(0)]
+set active(1) [expr {2 * [width $plan(1)]}]
+set columns [expr {max($active(0), $active(1)) + 2 * $end_dummies}]
+for {set row 0} {$row < $rows} {incr row} {
+    set start($row) [expr {($columns - $active([expr {$row == 1}])) / 2}]
 }
 
 set term [dict create]
-set column $dummies
+set internal 0
 set entry 0
-foreach {branch kind units} $plan {
-    set order [expr {$entry % 2 ? {rep bank} : {bank rep}}]
-    incr entry
-    foreach side $order {
-        set length [expr {$kind eq "half" ? $units / 2 : $units}]
-        set left {}
-        set right {}
-        for {set k 0} {$k < $length} {incr k} {
-            lappend left $column
-            lappend right [expr {$columns - 1 - $column}]
-            incr column
-        }
-        set head_net ${side}_${branch}_g
-        set foot_net [expr {$branch eq "r0" ? "VSS" : "${side}_${branch}_sw"}]
-        if {$kind eq "half"} {
-            chain $left $head_net ${side}_${branch}_m
-            chain $right $foot_net ${side}_${branch}_m
-        } else {
-            chain $left $head_net $foot_net
-            chain $right $head_net $foot_net
+foreach row {0 1} {
+    set column $start($row)
+    set image_row [expr {$rows - 1 - $row}]
+    set index 0
+    foreach {branch kind units} $plan($row) {
+        set order [expr {$entry % 2 ? {rep bank} : {bank rep}}]
+        incr entry
+        set end [expr {$row == $image_row && $index % 2 ? "b" : "t"}]
+        incr index
+        set image_end [expr {$row == $image_row ? $end : "b"}]
+        foreach side $order {
+            set length [expr {$kind eq "half" ? $units / 2 : $units}]
+            set places {}
+            set images {}
+            for {set k 0} {$k < $length} {incr k} {
+                lappend places "$row $column"
+                lappend images "$image_row [expr {$columns - 1 - $column}]"
+                incr column
+            }
+            set head_net ${side}_${branch}_g
+            set foot_net [expr {$branch eq "r0" ? "VSS" : "${side}_${branch}_sw"}]
+            if {$kind eq "half"} {
+                chain $places $head_net ${side}_${branch}_m $end
+                chain $images $foot_net ${side}_${branch}_m $image_end
+            } else {
+                chain $places $head_net $foot_net $end
+                chain $images $head_net $foot_net $image_end
+            }
         }
     }
 }
-for {set k 0} {$k < $dummies} {incr k} {
-    foreach dummy [list $k [expr {$columns - 1 - $k}]] {
-        dict set term "$dummy t" VSS
-        dict set term "$dummy b" VSS
+
+# every place left over is a dummy
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        if {![dict exists $term "$row $column t"]} {
+            dict set term "$row $column t" VSS
+            dict set term "$row $column b" VSS
+        }
     }
 }
 
-# ---------------------------------------------------------------- units
-for {set column 0} {$column < $columns} {incr column} {
-    box [um [expr {$column * $pitch}]] 0um [um [expr {$column * $pitch}]] 0um
-    getcell unit child 0 0
-}
-
-# ---------------------------------------------------------------- devices
-# Pieces and switches sit in one row above the top channel, and each reaches
-# its track through a metal3 drop, clear of the units' metal1 stubs.
+# ---------------------------------------------------------------- bands
+# A net of two neighbouring ends is bridged in metal1 at the heads. Every
+# other net gets a metal2 track in the band of each row end it reaches, VSS
+# nearest the heads.
 set nets [dict create]
 dict for {key net} $term {dict lappend nets $net $key}
 
 proc adjacent {keys} {
     lassign $keys first second
-    expr {[llength $keys] == 2 && [lindex $first 1] eq [lindex $second 1]
-          && abs([lindex $first 0] - [lindex $second 0]) == 1}
+    expr {[llength $keys] == 2 && [lindex $first 0] == [lindex $second 0]
+          && [lindex $first 2] eq [lindex $second 2]
+          && abs([lindex $first 1] - [lindex $second 1]) == 1}
 }
 
-set order {}
+set order VSS
 foreach branch $branches {
     foreach side {bank rep} {
-        foreach kind {g m sw} {
-            set net ${side}_${branch}_$kind
-            if {[dict exists $nets $net] && ![adjacent [dict get $nets $net]]} {
-                lappend order $net
-            }
+        foreach kind {g m sw} {lappend order ${side}_${branch}_$kind}
+    }
+}
+for {set row 0} {$row < $rows} {incr row} {
+    foreach end {t b} {set band($row,$end) {}}
+}
+foreach net $order {
+    if {![dict exists $nets $net] || [adjacent [dict get $nets $net]]} continue
+    foreach key [dict get $nets $net] {
+        lassign $key row column end
+        if {$net ni $band($row,$end)} {lappend band($row,$end) $net}
+    }
+}
+
+# Channels that are images of each other are drawn equal, so the rows are
+# evenly spaced and every branch keeps its centroid at the centre.
+for {set row 1} {$row < $rows} {incr row} {
+    set channel($row) [expr {[llength $band([expr {$row - 1}],t)] + [llength $band($row,b)] - 1}]
+}
+set row_y(0) 0.0
+for {set row 1} {$row < $rows} {incr row} {
+    set tracks [expr {max($channel($row), $channel([expr {$rows - $row}]))}]
+    set row_y($row) [expr {$row_y([expr {$row - 1}]) + 2 * ($head + $gap) + $tracks * $track_pitch}]
+}
+for {set row 0} {$row < $rows} {incr row} {
+    foreach end {t b} sign {1 -1} {
+        set index 0
+        foreach net $band($row,$end) {
+            set track_y($row,$end,$net) [expr {$row_y($row) + $sign * ($head + $gap + $index * $track_pitch)}]
+            incr index
         }
     }
 }
-set tracks(t) {}
-set tracks(b) {}
-foreach net $order {
-    lappend tracks([lindex [dict get $nets $net] 0 1]) $net
-}
-lappend tracks(t) BANKTOP REPTOP
 
-# VSS holds the inner track of both channels
-foreach end {t b} sign {1 -1} {
-    set index 1
-    foreach net $tracks($end) {
-        set track_y($net) [expr {$sign * ($head + 1.0 + $index * $track_pitch)}]
-        incr index
+# ---------------------------------------------------------------- units
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        box [um [expr {$column * $pitch}]] [um $row_y($row)] [um [expr {$column * $pitch}]] [um $row_y($row)]
+        getcell unit child 0 0
     }
 }
-set track_y(VSS) [expr {$head + 1.0}]
-set base [expr {$track_y(REPTOP) + 3.0}]
 
+# A row of short dummies closes the ring above and below the array. Its heads
+# are joined by metal1 bars that reach VSS at the risers.
+set top_row [expr {$rows - 1}]
+set outer_bottom [expr {[llength $band(0,b)] - 1}]
+set outer_top [expr {[llength $band($top_row,t)] - 1}]
+set dummy_y(bottom) [expr {$row_y(0) - $head - 2 * $gap - $outer_bottom * $track_pitch - $dummy_head}]
+set dummy_y(top) [expr {$row_y($top_row) + $head + 2 * $gap + $outer_top * $track_pitch + $dummy_head}]
+set bars {}
+foreach edge {bottom top} {
+    for {set column 0} {$column < $columns} {incr column} {
+        box [um [expr {$column * $pitch}]] [um $dummy_y($edge)] [um [expr {$column * $pitch}]] [um $dummy_y($edge)]
+        getcell dummy child 0 0
+    }
+    foreach sign {1 -1} {
+        rect metal1 -0.125 [expr {$dummy_y($edge) + $sign * $dummy_inner}] \
+            [expr {($columns - 1) * $pitch + 0.125}] [expr {$dummy_y($edge) + $sign * $dummy_head}]
+        lappend bars [expr {$dummy_y($edge) + $sign * ($dummy_inner + $dummy_head) / 2}]
+    }
+}
+
+# ---------------------------------------------------------------- devices
+# Pieces and switches sit in one row above the array. Each pin drops to its
+# tracks by a metal3 riser, and the tops are joined above the row.
+set base [expr {$dummy_y(top) + $dummy_half + 1.5}]
 set devices {}
 foreach branch $branches {
     foreach side {bank rep} {lappend devices piece $side $branch}
@@ -189,79 +261,118 @@ foreach branch $branches {
         foreach side {bank rep} {lappend devices switch $side $branch}
     }
 }
-set x [expr {($columns - 1) * $pitch / 2.0 - ([llength $devices] / 3 - 1) * $device_pitch / 2.0}]
-set drops {}
+set slots [expr {[llength $devices] / 3}]
+set x [expr {($columns - 1) * $pitch / 2.0 - ($slots - 1) * $device_pitch / 2.0}]
+set pins {}
+set spare {}
 foreach {device side branch} $devices {
-    set pins [dict get $sides $side]
+    set pin_nets [dict get $sides $side]
     if {$device eq "piece"} {
         set y [expr {$base + 3.31}]
         box [um $x] [um $y] [um $x] [um $y]
         getcell piece child 0 0
-        lappend drops [expr {$x - 0.7}] [expr {$y + 2.29}] [lindex $pins 0]
-        lappend drops [expr {$x + 0.7}] [expr {$y - 2.29}] ${side}_${branch}_g
+        lappend pins [expr {$x - 0.7}] [expr {$y + 2.29}] [lindex $pin_nets 0]
+        lappend pins [expr {$x + 0.7}] [expr {$y - 2.29}] ${side}_${branch}_g
     } else {
         set width [dict get $switch_width $branch]
         set y [expr {$base + $width / 2.0 + 3.0}]
         box [um $x] [um $y] [um $x] [um $y]
         getcell switch_[string map {. p} $width] child 0 0
         set top [expr {$y + $width / 2.0 + $raise - 0.18}]
-        lappend drops [expr {$x - 0.55}] $top VSS
-        lappend drops [expr {$x + 0.55}] $top ${side}_${branch}_sw
-        set gate [lindex $pins 1][string index $branch 1]
+        lappend pins [expr {$x - 0.55}] $top VSS
+        lappend pins [expr {$x + 0.55}] $top ${side}_${branch}_sw
+        set gate [lindex $pin_nets 1][string index $branch 1]
         rect metal1 [expr {$x - 0.145}] [expr {$base + 0.5}] [expr {$x + 0.145}] \
             [expr {$y - $width / 2.0 + $raise - 0.3}]
         set label_at($gate) [list $x [expr {$base + 0.8}] metal1]
     }
+    lappend spare [expr {$x + $device_pitch / 2.0}]
     set x [expr {$x + $device_pitch}]
 }
 
 # ---------------------------------------------------------------- straps
-# A net of two neighbouring ends is bridged in metal1 at the heads; every
-# other net gets its own metal2 track, metal1 stubs from the units and
-# metal3 drops from the devices.
-foreach {x y net} $drops {
-    via 1 $x $y
-    via 2 $x $y
-    rect metal3 [expr {$x - 0.2}] $track_y($net) [expr {$x + 0.2}] $y
-    via 2 $x $track_y($net)
-    lappend reach($net) $x
-}
-
+# Tracks first gather their reach, then each is drawn once from end to end.
 dict for {net keys} $nets {
     if {[adjacent $keys]} {
         lassign $keys first second
-        set column [expr {min([lindex $first 0], [lindex $second 0])}]
-        set sign [expr {[lindex $first 1] eq "t" ? 1 : -1}]
-        rect metal1 [expr {$column * $pitch - 0.125}] [expr {$sign * $head_inner}] \
-            [expr {($column + 1) * $pitch + 0.125}] [expr {$sign * $head}]
+        lassign $first row column end
+        set column [expr {min($column, [lindex $second 1])}]
+        set sign [expr {$end eq "t" ? 1 : -1}]
+        rect metal1 [expr {$column * $pitch - 0.125}] [expr {$row_y($row) + $sign * $head_inner}] \
+            [expr {($column + 1) * $pitch + 0.125}] [expr {$row_y($row) + $sign * $head}]
         continue
     }
     foreach key $keys {
-        lassign $key column end
+        lassign $key row column end
         set x [expr {$column * $pitch}]
         set sign [expr {$end eq "t" ? 1 : -1}]
-        set y [expr {$net eq "VSS" ? $sign * ($head + 1.0) : $track_y($net)}]
-        rect metal1 [expr {$x - 0.125}] [expr {$sign * $head_inner}] [expr {$x + 0.125}] $y
+        set y $track_y($row,$end,$net)
+        rect metal1 [expr {$x - 0.125}] [expr {$row_y($row) + $sign * $head_inner}] [expr {$x + 0.125}] $y
         via 1 $x $y
-        lappend reach($net) $x
+        lappend reach($row,$end,$net) $x
     }
 }
 
-set vss_x -1.5
-foreach net [concat $tracks(t) $tracks(b)] {
-    set xs [lsort -real $reach($net)]
-    rect metal2 [expr {[lindex $xs 0] - 0.5}] [expr {$track_y($net) - $track_width / 2}] \
-        [expr {[lindex $xs end] + 0.5}] [expr {$track_y($net) + $track_width / 2}]
-    set label_at($net) [list [expr {[lindex $xs 0] - 0.35}] $track_y($net) metal2]
+# Risers: one from each device pin, and one from a spare slot for a mid
+# node that has tracks in two bands
+proc tracks_of {net} {
+    global track_y
+    set ys {}
+    foreach name [array names track_y *,$net] {lappend ys $track_y($name)}
+    return [lsort -real $ys]
 }
-foreach end {t b} sign {1 -1} {
-    set xs [lsort -real [concat $reach(VSS) $vss_x]]
-    set y [expr {$sign * ($head + 1.0)}]
-    rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - $track_width / 2}] \
+set risers {}
+set drops {}
+foreach {x y net} $pins {
+    stack $x $y
+    if {$net in {BANKTOP REPTOP}} {
+        lappend drops $x $y $net
+        continue
+    }
+    set low [lindex [tracks_of $net] 0]
+    if {$net eq "VSS"} {
+        set low [lindex [lsort -real $bars] 0]
+        foreach bar $bars {stack $x $bar}
+    }
+    lappend risers $x $low $y $net
+}
+foreach net [dict keys $nets] {
+    set ys [tracks_of $net]
+    if {[string match *_m $net] && [llength $ys] > 1} {
+        set spare [lassign $spare x]
+        lappend risers $x [lindex $ys 0] [lindex $ys end] $net
+    }
+}
+foreach {x low high net} $risers {
+    rect metal3 [expr {$x - $riser_width / 2}] $low [expr {$x + $riser_width / 2}] $high
+    foreach name [array names track_y *,$net] {
+        via 2 $x $track_y($name)
+        lappend reach($name) $x
+    }
+}
+
+foreach name [array names reach] {
+    set xs [lsort -real $reach($name)]
+    set y $track_y($name)
+    rect metal2 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $track_width / 2}] \
         [expr {[lindex $xs end] + 0.5}] [expr {$y + $track_width / 2}]
 }
-rect metal2 [expr {$vss_x - 0.2}] [expr {-$head - 1.0}] [expr {$vss_x + 0.2}] [expr {$head + 1.0}]
-set label_at(VSS) [list $vss_x 0 metal2]
+
+# tops above the device row
+set top_y(BANKTOP) [expr {$base + 14.5}]
+set top_y(REPTOP) [expr {$top_y(BANKTOP) + $track_pitch}]
+foreach {x y net} $drops {
+    rect metal3 [expr {$x - $riser_width / 2}] $y [expr {$x + $riser_width / 2}] $top_y($net)
+    via 2 $x $top_y($net)
+    lappend reach_top($net) $x
+}
+foreach net {BANKTOP REPTOP} {
+    set xs [lsort -real $reach_top($net)]
+    rect metal2 [expr {[lindex $xs 0] - 0.5}] [expr {$top_y($net) - $track_width / 2}] \
+        [expr {[lindex $xs end] + 0.5}] [expr {$top_y($net) + $track_width / 2}]
+    set label_at($net) [list [expr {[lindex $xs 0] - 0.35}] $top_y($net) metal2]
+}
+set label_at(VSS) [list -0.35 $track_y(0,b,VSS) metal2]
 
 # ---------------------------------------------------------------- ports
 set index 0

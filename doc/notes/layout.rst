@@ -5,34 +5,90 @@ Bank and replica layout, design notes
 1 Design
 ========
 
-The bank and the replica are drawn as one row of 668 res_high_po units
-(w 0.35 um, l 57.63 um) at a pitch of 0.83 um, placed by ``layout/array.tcl``
-from the kit's Magic device generators. The two outer columns at each end are
-dummies with both ends on VSS. The left half of the row holds, from the outer
-end to the centre, one bank and one replica string of each entry of the
-script's pattern side by side, and the right half is its mirror image, so
-every branch of each side has its centroid at the centre of the row. A string
-that has no mirror partner (bits 4 to 0, and one string each of R0 and bit 5)
-is split into two halves joined by a mid node across the centre.
+The bank and the replica are drawn as one common-centroid block of
+res_high_po units (w 0.35 um, l 57.63 um), placed by ``layout/array.tcl``
+from the kit's Magic device generators. The units stand in three rows of 226
+columns at a pitch of 0.83 um, and the rows are 80.85 um apart. A ring of
+dummies surrounds the 664 active units: the end columns of every row, and a
+row of short units (l 2 um, same width and pitch) above and below the array.
+Every dummy has both ends on VSS, so LVS drops it.
+
+The bottom row is filled from left to right by the script's pattern table,
+and the top row is its image turned through 180 degrees about the array's
+centre. The left half of the centre row is filled from its own table, and its
+right half is the mirror image. Each entry of a table places one bank string
+and one replica string side by side, bank first and replica first in turn. A
+string that must be split (bits 4 to 0, and one string each of R0 and bit 5)
+is drawn as two halves, the second on the image of the first, joined by a mid
+node. Every branch of each side therefore has its centroid at the array's
+centre, in both axes. The rows hold the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Columns
+     - Contents
+   * - top
+     - 2 dummies, 222 units, 2 dummies
+     - image of the bottom row, turned through 180 degrees
+   * - centre
+     - 3 dummies, 220 units, 3 dummies
+     - halves of bits 0, 1, 3 and 5, each beside its mirror image
+   * - bottom
+     - 2 dummies, 222 units, 2 dummies
+     - halves of bits 2 and 4 and of one R0 string, two bit 6 entries, one
+       bit 5 entry, 14 R0 entries
 
 Neighbouring units of a string are joined by metal1 at their heads. Every
-other node has its own metal2 track in the channel above or below the row,
-reached by metal1 stubs from the units. The res_generic_po pieces and the
-switches sit in one row above the top channel and reach their tracks by
-metal3 drops. Bank and replica nets alternate in the channels, and their
-straps are drawn alike. Every port is labelled on a strap of the script's
-own: the tops and VSS on metal2 tracks, the codes on metal1 gate straps.
+other node has a metal2 track in the band of each row end that it reaches,
+with VSS nearest the heads, and the units reach their tracks by metal1 stubs.
+Tracks are 0.38 um wide at a pitch of 0.56 um. The res_generic_po pieces and
+the switches sit in one row above the top dummy row, and each pin drops to
+the tracks of its net by a metal3 riser. A mid node with tracks in two bands
+gets a riser of its own between two devices. The dummy rows' heads are joined
+by metal1 bars, which the VSS risers reach. Bank and replica nets alternate
+in every band, and their straps are drawn by the same rules.
+
+The outer rows enter their strings from the channel between them and the
+centre row, and the centre row enters its entries from the top and the bottom
+in turn, so the two inner channels hold 30 and 33 tracks. Both are drawn at
+33 tracks, which keeps the rows evenly spaced and the centroids exact.
+
+Every port is labelled on a strap of the script's own, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - BANKTOP, REPTOP
+     - metal2
+     - tracks above the device row, joining the pieces' upper ends
+   * - VSS
+     - metal2
+     - left end of the VSS track under the bottom row
+   * - BC6 to BC0, RC6 to RC0
+     - metal1
+     - gate strap under each switch
 
 The layout is built by ``make layout``, which also renders
-``doc/figures/array_layout.png``. The schematic's estimated wire loads of the
-two tops were removed, because the extraction replaces them.
+``doc/figures/array_layout.png`` (figure 1). The schematic's estimated wire
+loads of the two tops were removed, because the extraction replaces them.
+
+.. figure:: ../figures/array_layout.png
+
+   Figure 1. The array as built by ``make layout``: the whole block, its
+   bottom left corner and the left end of the channel above the bottom row.
 
 2 Results
 =========
 
 The figures below are from ``signoff run signoff/comrel_array.toml`` on the
-extracted array (capacitance only). The bank rows hold the nominal bank at tt
-to the schematic's value within 0.1%.
+extracted array (capacitance only), which ended SIGNOFF PASS in 65 s on two
+cores. The bank rows hold the nominal bank at tt to the schematic's value
+within 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -63,17 +119,18 @@ to the schematic's value within 0.1%.
      - 8.5812 kohm
    * - area
      - about 20,000 um2 (estimate)
-     - 64,918 um2 (555 x 117 um)
+     - 48,411 um2 (188.0 x 257.5 um)
      -
    * - wiring capacitance
      -
-     - 1,748 fF in all
+     - 1,612 fF in all
      -
 
-The area is three times the estimate. The units alone need 0.83 um of pitch
-for 61.8 um of height, and the single row adds two channels and the device
-row. A second row, mirrored about a shared channel, would bring the block
-nearer to square.
+The block is 25% smaller than the single row of the first cut (64,918 um2)
+and 1.37 times as tall as it is wide. It is still 2.4 times the estimate,
+which cannot be met with this unit: the 664 active units alone cover
+34,274 um2 at their pitch. The rest is taken by the channels (72 track
+pitches), the dummy ring and the device row.
 
 3 Failures and fixes
 ====================
@@ -116,10 +173,37 @@ device up by 0.155 um, so the gate straps, drawn for a centred device,
 stopped short of the bottom gate contact. The script now adds that offset to
 the gate straps and to the drain and source pads.
 
+3.6 Metal2 notches between via pads
+-----------------------------------
+
+The first fold failed DRC on metal2 spacing (met2.2, 18 places in Magic and
+6 in KLayout), where a riser's via2 and a stub's via1 sat 0.4 um apart on one
+track. The via pads stood 0.04 um out of the 0.3 um track and left a
+0.135 um notch between them. Tracks are now 0.38 um wide, so every pad lies
+inside its track, and the 0.56 um pitch still leaves 0.18 um between tracks.
+
+3.7 Outer rows off the centre
+-----------------------------
+
+The first fold spaced the rows by the track count of each channel. The
+channel under the top row held 42 tracks and the one above the bottom row
+21, so the outer rows' mean height was 5.9 um above the centre row, and every
+branch drawn in the outer rows had its centroid off the array's centre.
+Channels that are images of each other are now drawn equal, and the centre
+row's entries alternate their entry end to keep the padding small.
+
+3.8 Plot needed a module that make's interpreter lacks
+------------------------------------------------------
+
+A version of ``layout/plot.py`` drew the figure with matplotlib, and
+``make layout`` stopped, because the interpreter that it runs for KLayout
+(``$PYTHON_EXE``) has no matplotlib. The plot now builds the figure as a
+layout of its own and renders it with KLayout alone.
+
 4 Planted fault
 ===============
 
-``tests/faults/array_replica_strap.patch`` straps the mirrored half of every
+``tests/faults/array_replica_strap.patch`` straps the image half of every
 split replica string to the bank's mid node. The ``[[fault]]`` entry of the
 array's sign-off configuration rebuilds the layout with ``make layout``, and
 LVS fails on it.

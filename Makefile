@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 export PDK_ROOT
 
 .PHONY: all logic layout sim test unit signoff blocks comp-sweep divider-corners trim-rext \
-        match-steps clean
+        match-steps crossings slow-ramp ptat-sweep clean
 
 all: logic
 
@@ -70,11 +70,20 @@ comp-sweep:
 divider-corners:
 	$(PYTHON) scripts/sweep.py divider
 
+ptat-sweep:
+	$(PYTHON) scripts/sweep.py ptat
+
 trim-rext: logic
 	$(PYTHON) scripts/sweep.py trim-rext
 
 match-steps:
 	$(PYTHON) scripts/sweep.py match-steps
+
+crossings: logic
+	$(PYTHON) scripts/sweep.py crossings
+
+slow-ramp: logic
+	$(PYTHON) scripts/sweep.py slow-ramp
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,7 @@
 + CLK TRIM_CLK TRIM_RST_N TRIM_START TRIM_DONE
 + TRIM_RESULT6 TRIM_RESULT5 TRIM_RESULT4 TRIM_RESULT3 TRIM_RESULT2 TRIM_RESULT1 TRIM_RESULT0
 + TRIM_FAIL
-+ side=36.5
++ side=37.15
 
 * ---------------------------------------------------------------- controller
 Xlogic VDD VSS TRIM_CLK TRIM_RST_N TRIM_START EN sa_out
@@ -25,7 +25,8 @@ Xarray  banktop reptop VSS
 + TRIM_CODE6 TRIM_CODE5 TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 array
 
 * ---------------------------------------------------------------- oscillator
-Xdivider VREF vth VSS divider
+Xdivider VREF vth vsink VSS divider
+Xptat    VDD VSS run vsink ptat
 Xcomp1   VDD VSS run c1 vth trip1 pb comp
 Xcomp2   VDD VSS run c2 vth trip2 pb comp
 Xcore    VDD VSS run runb ichg c1 c2 trip1 trip2 CLK core side={side}

@@ -4,7 +4,7 @@
 
 .subckt core VDD VSS RUN RUNB ICHG C1 C2 TRIP1 TRIP2 CLK side=36.5
 
-* timing capacitors, 2.7 pF each at side=36.5, centred for 4 MHz at tt
+* timing capacitors, 2.7 pF each at the default side; the top cell sets its own
 XCT1 C1 VSS sky130_fd_pr__cap_mim_m3_1 W={side} L={side}
 XCT2 C2 VSS sky130_fd_pr__cap_mim_m3_1 W={side} L={side}
 

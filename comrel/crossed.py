@@ -2,9 +2,9 @@
 # crossed.py  frequency after trim with the two poly sheets crossed
 # ----------------------------------------------------------------------------
 """Runs as ``python3 -m comrel.crossed`` at tt. The kit's res corners move the
-res_high_po and res_generic_po sheets together, so this bench moves the
-res_high_po sheet alone to the ends of its spread, trims at 27 C and runs the
-macro with the code found."""
+res_high_po and res_generic_po sheets together, so this bench moves each sheet
+alone to the ends of its spread, trims at 27 C and runs the macro with the code
+found."""
 
 import re
 import sys
@@ -12,29 +12,38 @@ from pathlib import Path
 
 from comrel import measure, simulate, trim
 
-SHEET_PARAMETER = "sw_sky130_fd_pr__res_high_po_rs"
+HIGH_PO = "sw_sky130_fd_pr__res_high_po_rs"
+GENERIC_PO = "sw_rp1"
 NOMINAL_FILE = "parameters_res_nom.spice"
-SHEET_FACTORS = (0.856, 1.135)
 TRIM_TEMP_C = 27
 
+# label, sheet parameter, factor of its typical value
+CASES = [
+    ("high_po_0p856",    HIGH_PO,    0.856),
+    ("high_po_1p135",    HIGH_PO,    1.135),
+    ("generic_po_0p873", GENERIC_PO, 0.873),
+    ("generic_po_1p153", GENERIC_PO, 1.153),
+]
 
-def crossed_header(folder, factor):
-    """The run's header with the res_high_po sheet alone scaled by factor."""
+
+def crossed_header(folder, factor, parameter=HIGH_PO, label="sheet"):
+    """The run's header with one poly sheet alone scaled by factor."""
     header = Path(simulate.environment("SIGNOFF_HEADER"))
     text = header.read_text()
     found = re.findall(rf"^\.include (\S*{NOMINAL_FILE})$", text, flags=re.M)
     if len(found) != 1:
         raise measure.MeasureError(f"the header does not include {NOMINAL_FILE} once")
     parameters = Path(found[0]).read_text()
-    pattern = rf"^(\.param {SHEET_PARAMETER} = \{{)([0-9.]+)"
+    pattern = rf"^(\.param {parameter} = \{{)([0-9.]+)"
     if len(re.findall(pattern, parameters, flags=re.M)) != 1:
-        raise measure.MeasureError(f"{SHEET_PARAMETER} is not defined once in {found[0]}")
+        raise measure.MeasureError(f"{parameter} is not defined once in {found[0]}")
     scaled = re.sub(pattern, lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.4f}",
                     parameters, flags=re.M)
+
     # A later .param does not override the kit's value, so the file is replaced.
-    copy = folder / f"res_sheet_{factor:.3f}.spice"
+    copy = folder / f"res_{label}_{factor:.3f}.spice"
     copy.write_text(scaled)
-    target = folder / f"header_sheet_{factor:.3f}.spice"
+    target = folder / f"header_{label}_{factor:.3f}.spice"
     target.write_text(text.replace(found[0], str(copy)))
     return target
 
@@ -42,14 +51,15 @@ def crossed_header(folder, factor):
 def main(argv):
     folder = simulate.run_dir()
     vdd = float(simulate.environment("SIGNOFF_VDD"))
-    for factor in SHEET_FACTORS:
-        header = crossed_header(folder, factor)
-        label = f"{factor:.3f}".replace(".", "p")
-        table = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, header=header)
+    for label, parameter, factor in CASES:
+        header = crossed_header(folder, factor, parameter, label)
+        table = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, header=header,
+                              name=f"trim_{label}")
         code, _ = trim.trim_result(table, vdd)
         print(f"trim_code_{label} = {code}")
         frequency = simulate.oscillator_frequency(f"crossed_{label}", code, temp=TRIM_TEMP_C,
                                                   header=header)
+        print(f"freq_{label}_mhz = {frequency * 1e-6:.6g}")
         print(f"freq_mhz = {frequency * 1e-6:.6g}")
     return 0
 

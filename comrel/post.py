@@ -14,9 +14,11 @@ from comrel.spicedata import read_table
 
 # ---------------------------------------------------------------- windows
 # Times follow the stimulus of each deck in benches/ and of comrel/supply.py.
-OSC_SETTLE = 3.0e-6
-SUPPLY_WINDOWS = {1.8: (3e-6, 5e-6), 1.62: (7e-6, 9e-6), 1.98: (11e-6, 13e-6)}
-IDD_WINDOW = (3e-6, 6e-6)
+# ptat's Vc settles within 1% up to 6.7 us after enable (ss, -40 C), so the
+# frequency is taken from 6 us on.
+OSC_SETTLE = 6.0e-6
+SUPPLY_WINDOWS = {1.8: (7e-6, 9e-6), 1.62: (11e-6, 13e-6), 1.98: (15e-6, 17e-6)}
+IDD_WINDOW = (6e-6, 9e-6)
 
 
 def run_dir():

@@ -140,8 +140,9 @@ def control(table, saves, stop):
 
 
 # ---------------------------------------------------------------- oscillator
-OSC_STOP = "6u"
-OSC_SETTLE = 3.0e-6
+# Held until ptat's Vc has settled, as in post.OSC_SETTLE
+OSC_STOP = "9u"
+OSC_SETTLE = 6.0e-6
 
 
 def oscillator_frequency(name, code, temp=None, vdd=None, side=None, header=None):

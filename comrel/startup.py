@@ -43,7 +43,14 @@ Icharge2 0 xdut.c2 pwl(0 0 19u 0 19.0002u 1m 19.0028u 1m 19.003u 0)
 BUSY_PRESET = {"circuits/trim_logic.spice": {
     '"+preset_busy_ns=1000"': '"+preset_busy_from_ns=14200" "+preset_busy_ns=10000"'}}
 
-SAVES = ["v(clk)", "v(vdd)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.vth)", "v(xdut.trim)"]
+SAVES = ["v(clk)", "v(vdd)", "v(vref)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.vth)",
+         "v(xdut.trim)"]
+
+# divider tap, lower leg over all units, as a unit count
+DIVIDER_A = 23 / 80
+# ptat settles within about 1.6 us of RUN, so Vc is also taken 2.5 to 3 us
+# into each case, averaged over two cycles for the comparators' kick on VTH
+SETTLED = (2.5e-6, 3.0e-6)
 
 
 def case_starts(table, vdd):
@@ -72,8 +79,13 @@ def figures(table, vdd):
     for case, start in starts.items():
         delay = measure.first_full_cycle(time, clk, vdd, start)
         out.append(("startup_us", 1e6 * delay))
-        out.append((f"{case}_first_cycle_vth_mv",
-                    1e3 * np.interp(start + delay, time, table["v(xdut.vth)"])))
+        vth = np.interp(start + delay, time, table["v(xdut.vth)"])
+        vref = np.interp(start + delay, time, table["v(vref)"])
+        out.append((f"{case}_first_cycle_vth_mv", 1e3 * vth))
+        out.append((f"{case}_first_cycle_vc_mv", 1e3 * (DIVIDER_A * vref - vth)))
+        window = (time >= start + SETTLED[0]) & (time <= start + SETTLED[1])
+        settled = DIVIDER_A * table["v(vref)"][window] - table["v(xdut.vth)"][window]
+        out.append((f"{case}_settled_vc_mv", 1e3 * float(np.mean(settled))))
     return out
 
 

@@ -12,10 +12,11 @@ from comrel import post, simulate
 
 CODES = (0, 127)
 
-# Each level is held for 4 us; the first 2 us of each settle the loop.
-SUPPLY = "pwl(0 1.8 5u 1.8 5.02u 1.62 9u 1.62 9.02u 1.98 13u 1.98)"
-ENABLE = "pwl(0 0 0.2u 0 0.201u 1.8 5u 1.8 5.02u 1.62 9u 1.62 9.02u 1.98)"
-STOP = "13u"
+# 1.8 V is held for 9 us, until ptat's Vc has settled after enable, and each
+# later level for 4 us; the first 2 us of each step settle the loop.
+SUPPLY = "pwl(0 1.8 9u 1.8 9.02u 1.62 13u 1.62 13.02u 1.98 17u 1.98)"
+ENABLE = "pwl(0 0 0.2u 0 0.201u 1.8 9u 1.8 9.02u 1.62 13u 1.62 13.02u 1.98)"
+STOP = "17u"
 
 
 def main(argv):

@@ -17,10 +17,10 @@ sys.path.insert(0, str(ROOT))
 from comrel import measure, simulate  # noqa: E402
 from comrel.spicedata import read_table  # noqa: E402
 
-LEAF_CELLS = ("bias", "ota", "mirror", "array", "divider", "comp", "core", "strongarm",
-              "pulldown")
+LEAF_CELLS = ("bias", "ota", "mirror", "array", "divider", "ptat", "comp", "core",
+              "strongarm", "pulldown")
 SAVES = ["v(clk)", "v(xdut.c1)", "v(xdut.c2)"]
-STOP = "6u"
+STOP = simulate.OSC_STOP
 
 
 # The project's corners carry the kit's passive corners with the transistors.
@@ -29,10 +29,14 @@ PASSIVES = {"tt": ("nom", "nom", "res_typical__cap_typical"),
             "ff": ("low", "low", "res_low__cap_low")}
 
 
-def header_text(corner, vdd, temp):
-    """Model lines for a corner of the specification, from the kit's own files."""
+def header_text(corner, vdd, temp, passives=None):
+    """Model lines for a corner of the specification, from the kit's own files.
+
+    passives names the corner whose resistor and capacitor files are taken,
+    for the crossings of transistors against passives.
+    """
     combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    res, cap, rescap = PASSIVES[corner]
+    res, cap, rescap = PASSIVES[passives or corner]
     return (f".lib {combined}/sky130.lib.spice {corner}\n"
             f".include {combined}/continuous/parameters_res_{res}.spice\n"
             f".include {combined}/continuous/parameters_cap_{cap}.spice\n"
@@ -45,10 +49,10 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
 
 
-def prepare(folder, corner="tt", vdd=1.8, temp=27):
+def prepare(folder, corner="tt", vdd=1.8, temp=27, passives=None):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     header = folder / "header.spice"
-    header.write_text(header_text(corner, vdd, temp))
+    header.write_text(header_text(corner, vdd, temp, passives))
     netlist = folder / "cells.spice"
     includes = [ROOT / "circuits" / f"{cell}.spice" for cell in LEAF_CELLS]
     includes.append(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")

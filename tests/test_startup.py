@@ -16,7 +16,7 @@ def start_table(vdd=1.8, stop=31e-6, step=0.2e-9, dead=()):
     clk = np.where((phase < 0.5) & (time > 5.5e-6), vdd, 0.0)
     for begin, end in dead:
         clk[(time > begin) & (time < end)] = 0.0
-    return {"time": time, "v(clk)": clk, "v(vdd)": supply,
+    return {"time": time, "v(clk)": clk, "v(vdd)": supply, "v(vref)": np.full_like(time, 0.6),
             "v(xdut.c1)": np.full_like(time, 0.4), "v(xdut.c2)": np.full_like(time, 0.5),
             "v(xdut.vth)": np.full_like(time, 0.15), "v(xdut.trim)": np.zeros_like(time)}
 
@@ -46,6 +46,9 @@ def test_charged_state_is_reported():
     assert figures["charged_c1_mv"] == pytest.approx(400.0)
     assert figures["charged_c2_mv"] == pytest.approx(500.0)
     assert figures["trim_high_after_ramp"] == 0.0
+    # 23/80 of 600 mV less 150 mV
+    assert figures["ramp_first_cycle_vc_mv"] == pytest.approx(22.5)
+    assert figures["pulse_settled_vc_mv"] == pytest.approx(22.5)
 
 
 def test_trim_mode_after_the_ramp_is_flagged():

@@ -1,61 +1,89 @@
 * ----------------------------------------------------------------------------
-* comp_td.sp  comparator delay and trip on the latch load
+* comp_td.sp  comparator delay in the running oscillator loop
 * ----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../circuits/comp.spice
+.include ../../circuits/bias.spice
+.include ../../circuits/ota.spice
+.include ../../circuits/mirror.spice
+.include ../../circuits/array.spice
 .include ../../circuits/divider.spice
+.include ../../circuits/ptat.spice
+.include ../../circuits/comp.spice
 .include ../../circuits/core.spice
 .param vdd=1.8
 .temp 27
 
-* supplies and controls
-VDD  VDD  0 {vdd}
-VON  ON   0 {vdd}
-VRUN RUN  0 PWL(0 0 20n 0 20.2n {vdd})
-VRNB RUNB 0 PWL(0 {vdd} 20n {vdd} 20.2n 0)
-VHLF HALF 0 {vdd/2}
+* ---------------------------------------------------------------- supplies and controls
+* The current loop is on from the start. The core is held in reset until
+* 3 us, so the bias and the gate line settle before the first ramp.
+VDD   VDD   0 {vdd}
+VDDC  VDDC  0 {vdd}
+VON   ON    0 {vdd}
+VONB  ONB   0 0
+VTRIM TRIM  0 0
+VTRB  TRIMB 0 {vdd}
+VRUN  RUN   0 PWL(0 0 3u 0 3.0002u {vdd})
+VRNB  RUNB  0 PWL(0 {vdd} 3u {vdd} 3.0002u 0)
+VHLF  HALF  0 {vdd/2}
+VHI   HIGH  0 {vdd}
 
-* bias, one diode-connected unit
-IPB  PB   0 2.5u
-XPB  PB   PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* threshold from the divider
+* ---------------------------------------------------------------- reference and threshold
 VREFS REFS 0 0.6
 RREF  REFS VREF 500
-XDIV  VREF INM 0 divider
+XDIV  VREF VTH SINK 0 divider
+XPTAT VDD 0 ON SINK ptat
 
-* fast ramp at 1.26 mV/ns, back to 0 V, then slow ramp for the static trip
-VINP INP 0 PWL(0 0 40n 0 198.73n 0.2 200n 0.2 201n 0 800n 0 801n 0.13 2801n 0.17)
+* ---------------------------------------------------------------- current loop, run mode, code 64
+XBIAS   VDD 0 ON PB NB bias
+XOTA    VDD 0 ON VREF BANKTOP REPTOP TRIM TRIMB GATE PB NB ota
+XMIRROR VDD 0 ON ONB TRIM TRIMB GATE BANKTOP REXT REPTOP ICHG NB mirror
+XARRAY  BANKTOP REPTOP 0 0 0 0 0 0 0 0 HIGH 0 0 0 0 0 0 array
+RREXT   REXT 0 10k
 
-* device under test and its load
-XCMP VDD 0 ON INP INM OUT PB comp
-ICHG 0 ICHG 3.75u
-XCORE VDD 0 RUN RUNB ICHG C1 C2 OUT 0 CLK core
-CCLK CLK 0 50f
+* ---------------------------------------------------------------- oscillator
+* Both comparators and the core run as in the top cell. XCMP is the device
+* under test, on its own supply for its current.
+XCMP  VDDC 0 ON C1 VTH TRIP1 PB comp
+XCMP2 VDD  0 ON C2 VTH TRIP2 PB comp
+XCORE VDD  0 RUN RUNB ICHG C1 C2 TRIP1 TRIP2 CLK core
+CCLK  CLK  0 50f
+
+* ---------------------------------------------------------------- static trip
+* A third copy on the same PB line takes a slow 0.02 mV/ns ramp against an
+* ideal threshold, away from the loop, and drives a latch held in reset.
+VSLM  SLOWM 0 0.15
+VSLP  SLOWP 0 PWL(0 0.13 0.8u 0.13 2.8u 0.17)
+XTRIP VDD   0 ON SLOWP SLOWM SLOWOUT PB comp
+XLOAD VDD   0 0 HIGH 0 LC1 LC2 SLOWOUT 0 LCLK core
 
 .control
 set num_threads=1
-save v(INP) v(INM) v(OUT) v(HALF) v(xcore.d1) i(VDD)
-tran 0.05n 2900n 0 0.2n
-meas tran tx      when v(INP)=v(INM) cross=1
-meas tran tout    when v(OUT)=v(HALF) rise=1
-meas tran tloop   when v(xcore.d1)=v(HALF) rise=1
-meas tran vthdc   find v(INM) at=38n
-meas tran vthx    find v(INM) at=tx
-meas tran tslow   when v(OUT)=v(HALF) rise=2
-meas tran vps     find v(INP) at=tslow
-meas tran vms     find v(INM) at=tslow
-meas tran icmp    avg i(VDD) from=60n to=150n
-* td from INP crossing the live V(INM) to OUT at VDD/2 on the fast ramp
-* trip from the slow 0.02 mV/ns ramp, less its travel during td
+save v(C1) v(VTH) v(TRIP1) v(HALF) v(xcore.d1) v(SLOWP) v(SLOWM) v(SLOWOUT) i(VDDC)
+tran 0.05n 3.5u 0 0.2n
+
+* second crossing of C1, in steady oscillation
+meas tran tx      when v(C1)=v(VTH) rise=2
+meas tran tout    when v(TRIP1)=v(HALF) rise=2
+meas tran tloop   when v(xcore.d1)=v(HALF) rise=2
+meas tran tfirst  when v(C1)=v(VTH) rise=1
+meas tran vthdc   find v(VTH) at=2.9u
+meas tran vthx    find v(VTH) at=tx
+meas tran tslow   when v(SLOWOUT)=v(HALF) rise=1
+meas tran vps     find v(SLOWP) at=tslow
+meas tran vms     find v(SLOWM) at=tslow
+meas tran icmp    avg i(VDDC) from=tfirst to=tx
+
+* td from C1 crossing the live VTH to TRIP1 at half supply
 * td_loop runs on to the C1 reset driver, so it holds the latch and switch drive
+* trip less the slow ramp's travel during td
 let td_ns      = (tout - tx)*1e9
 let td_loop_ns = (tloop - tx)*1e9
 let trip_mv    = (vps - vms)*1e3 - 0.02*td_ns
 let kick_mv    = (vthx - vthdc)*1e3
+let period_ns  = (tx - tfirst)*1e9
 let idd_ua     = -icmp*1e6
-print td_ns td_loop_ns trip_mv kick_mv idd_ua
+print td_ns td_loop_ns trip_mv kick_mv period_ns idd_ua
 .endc
 
 .end

@@ -13,14 +13,18 @@
 VREFS REFS 0 0.6
 RREF  REFS VREF 500
 
-XDIV VREF VTH 0 divider
+* The sink node is left open, so the ratio is the unit count alone.
+XDIV VREF VTH SINK 0 divider
 
 .control
 set num_threads=1
 op
 let ratio = v(VTH)/v(VREF)
+let units = 80*ratio
 let iref_ua = -i(VREFS)*1e6
-print ratio iref_ua
+echo ratio = $&ratio
+echo units = $&units
+echo iref_ua = $&iref_ua
 .endc
 
 .end

@@ -72,8 +72,12 @@ picked. Every run must use the kit's start-up file, which sets
 3 Open failures
 ===============
 
-The comparator does not yet meet three of its targets. The results below are
-from the block benches of this step, schematic level.
+The comparator kept is the first cut's (section 2), and it misses its delay
+and offset budgets. Three attempts to close them are recorded in 3.1 to 3.3.
+Each bought offset with delay, and the first cut was kept because the delay
+and its spread go straight into the drift, supply and frequency rows, while
+the offset feeds only the stretch yield row. The figures below are schematic
+level.
 
 .. list-table::
    :header-rows: 1
@@ -81,29 +85,99 @@ from the block benches of this step, schematic level.
    * - Target
      - Limit
      - Result
-     - Cause
+     - Run
    * - delay with latch and switch drive
      - 6 ns
-     - 5.6 to 7.3 ns (6.6 ns at tt, 1.8 V, 27 C)
-     - load and mirror devices were enlarged for offset
+     - 4.22 to 8.88 ns, over 6 ns in 18 of 27 cases (6.74 ns at tt, 1.8 V,
+       27 C)
+     - make comp-sweep
    * - input offset sigma
      - 1 mV
-     - 2.0 mV (20 samples, tt_mm)
-     - mirror and load mismatch
+     - 2.39 mV at tt, 2.44 mV at ss, 2.29 mV at ff
+     - signoff sim comp, 40 samples at each corner
    * - VTH movement from the comparators
      - about 0.1 mV
-     - 2.3 to 3.2 mV at the crossing
-     - input pair gate capacitance against 7.5 kohm
+     - 2.49 mV at tt
+     - comp_td.sp at tt, 1.8 V, 27 C (kick_mv)
 
-The offset and the delay trade against each other through the area of the
-NMOS loads and the PMOS mirror. Minimum-area units (W = 1 um, L = 0.5 um) gave
-4.95 ns and 5.4 mV, units of W = 2 um, L = 2 um gave 11.4 ns and 1.2 mV. Note
-that the kit's pfet_01v8_lvt threshold mismatch is 10.9 mV um per device
-(15.4 mV um for a pair), so an lvt pair would need about 300 um2 per device for
-0.8 mV, and the pair uses pfet_01v8 (5.9 mV um per device, 96 um2).
+The offset and the delay trade against each other. Minimum-area units
+(W = 1 um, L = 0.5 um) gave 4.95 ns and 5.4 mV, units of W = 2 um, L = 2 um
+gave 11.4 ns and 1.2 mV. The kit models only threshold mismatch, with 3.36
+mV um per nfet_01v8, 5.86 mV um per pfet_01v8 and 10.9 mV um per
+pfet_01v8_lvt (the pair figure is sqrt(2) larger).
 
-The VTH movement is deterministic. While INP ramps, the tail follows INP and
-the gate capacitance of the INM device injects about 0.4 uA into the
-divider's 7.5 kohm Thevenin resistance. The 5.0 pF filter holds the reset
-step but cannot hold a disturbance this slow. The movement is part of every
-delay figure above, because the bench drives INM through the divider itself.
+The attempts started from a revision of the first cut with units of
+W = 2 um, L = 1.25 um, a 14-unit tail and an lvt PMOS trip device. Each
+device's share of the offset was found by shifting its gate by 5 mV in the
+nominal comp bench and reading the static trip. The sum of squares of share
+times the device's threshold sigma predicted 1.68 mV for that revision: pair
+0.85, diode loads 0.97, cross pair 0.69, NMOS copies 0.58, PMOS mirror 0.55
+and the lvt trip device 0.24 mV. Its figures were 1.88 mV (signoff sim comp
+at tt, 40 samples), 49.8 uA idle, over the 45 uA budget, and td_loop 5.06 ns
+at tt, 1.8 V, 27 C and 7.48 ns at ss, 1.62 V, -40 C (comp_td.sp, one case
+each). In the drift bench at ff it tripped about 9 mV below VTH at 85 C and
+the frequency at code 0 rose 8.2% from 27 to 85 C, so that revision was not
+kept either.
+
+The load shares are gm(load)/gm(pair) times the load's threshold sigma, and
+the copies and the mirror are divided again by the first stage's gain of
+about 4.4. Every way to cut them, a longer load, a degenerated load or a lower
+load current, also lowers the conductance at X and Y, so the first stage lags
+the ramp longer. No sizing of this topology met both budgets within 45 uA.
+An offset that is cancelled while the capacitor is held in reset would need a
+clock from the core, which the comparator's ports do not carry.
+
+3.1 Attempt 1: second stage turned over, larger tail and pair
+-------------------------------------------------------------
+
+Change: the pull-down of Z taken from X and the PMOS mirror fed from Y, so
+that Z rests at 0 V with no second-stage current in the loop's idle state;
+the trip stage became an nfet_01v8_lvt common-source stage with a weak PB
+pull-up and one output inverter. The saved current went to the tail (17 PB
+units, 42.5 uA); the pair became W = 128 um, L = 1.5 um (192 um2) and the
+units L = 1.5 um. Why: a larger tail raises the pair's gm against the loads,
+and 192 um2 takes the pair from 0.85 to 0.60 mV.
+
+Figures: 1.29 mV (signoff sim comp at tt, 40 samples), nominal +0.16 mV;
+idle 57.4 uA on the comp bench; td_loop 7.66 ns at tt, 1.8 V, 27 C and
+10.61 ns at ss, 1.62 V, -40 C (comp_td.sp, one case each). Worse on both
+counts. At the comp bench's idle input (10 mV below VTH) both halves of the
+second stage conduct and the three-device mirror side is the one on, so the
+idle current rose; the NMOS trip device needs Z to rise 0.6 V from 0 V, more
+than the lvt PMOS needed from VDD. Reverted.
+
+3.2 Attempt 2: long units for offset
+------------------------------------
+
+Change from the starting circuit: every NMOS and PMOS unit at L = 2.5 um
+(W = 2 um fingers, ratios unchanged), pair W = 192 um, L = 1 um, tail 13 PB
+units (32.5 uA) to pay for the current. Why: at a fixed current and length a
+higher overdrive does not reduce a load's share (gm falls as the area falls),
+but a longer unit does, about as 1/L; the wider pair raises its gm/I from 16
+toward weak inversion.
+
+Figures: 1.03 mV (signoff sim comp at tt, 40 samples), nominal -2.01 mV; idle
+46.4 uA; td_loop 10.84 ns at tt, 1.8 V, 27 C and 15.52 ns at ss, 1.62 V,
+-40 C (comp_td.sp, one case each). The sensitivity sum put the lvt trip
+device at 0.30 mV, now the largest share after the pair and the loads, and
+the idle current was still over 45 uA.
+
+3.3 Attempt 3: larger pair and trip device, 12 units
+----------------------------------------------------
+
+Change from attempt 2: pair W = 192 um, L = 1.5 um (288 um2, with the drain
+area of W = 192 um), XP9 lvt W = 2.8 um, L = 0.5 um (1.4 um2), tail 12 PB
+units (30 uA). A cascode on the pair (gate at VSS) was also tried, to take
+the pair's drain capacitance off X and Y: it gained only 3% at tt, and at ff,
+85 C, 1.98 V it left the cascode in triode and 3 of 40 samples of the comp
+bench without a trip, so it was removed.
+
+Figures: 0.99 mV at tt, 1.05 mV at ss and 1.06 mV at ff (signoff sim comp,
+40 samples each; sensitivity sum 0.90 mV at tt); nominal -0.42 mV at tt;
+idle 42.6 uA at tt; td_loop 13.68 ns at tt, 1.8 V, 27 C and 15.77 ns worst
+measured (tt, 1.62 V, -40 C), over 6 ns in 17 of the 18 measured cases (make
+comp-sweep on this attempt). The 9 ss cases printed no figures, because
+comp_td.sp stops at 3.5 us, before the second crossing and its trip complete
+with this delay at the ss period. It met the offset row at tt only, and its delay was about twice the first cut's, with 8.9 ns of
+spread over temperature at ff, 1.62 V and a systematic trip of -10 mV at ff,
+85 C. It was not kept.

@@ -7,16 +7,18 @@ resistor bank sets, and each is compared with a threshold divided from the
 0.6 V reference. The resistor is trimmed once, at 27 C, against one external
 10.0 kohm resistor: a 7-bit parallel bank is matched to it by a preamplified
 StrongARM comparator and a successive-approximation controller, and the
-replica bank takes the fused code. The frequency then rests on the external
-resistor, the capacitors and two on-chip ratios.
+replica bank takes the fused code. The threshold is a ratio of res_high_po
+units less a PTAT correction Vc, which cancels the bank's temperature
+coefficient. The frequency then rests on the external resistor, the
+capacitors, two on-chip ratios and Vc.
 
 ```
     VREF ─┬──────────────────┬───────────────────────────┬─────────────┐
           │             (-)  │                           │             │
           │           ┌──────┴─────┐  (+) input mux┌─────┴────┐  ┌─────┴─────┐
-          │           │ ota        │◄──────────────┤ array    │  │ divider   │ VTH = VREF/4
-          │           │ two-stage  │               │ bank and │  └─────┬─────┘
-          │           └──────┬─────┘               │ replica  │        │
+          │           │ ota        │◄──────────────┤ array    │  │ divider   │ VTH = a VREF - Vc
+          │           │ two-stage  │               │ bank and │  │ a = 23/80 ├──► ptat (PTAT sink, Vc)
+          │           └──────┬─────┘               │ replica  │  └─────┬─────┘
           │        gate line │ mirror (degenerated)└─┬──────┬─┘        │
           │                  ├──► bank ──────────────┘      │          │
           │                  ├──► REXT pin (1:1)            │          │
@@ -89,8 +91,12 @@ Python 3 with the packages in `requirements.txt`.
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make comp-sweep` | comparator delay and trip at three supplies, temperatures and corners |
 | `make divider-corners` | divider ratio at every corner and temperature |
+| `make ptat-sweep` | Vc, the sink's Vds and ptat's start-up with the divider as load, at three corners, supplies and temperatures, and Vc's sigma from 40 samples |
 | `make trim-rext` | trim at tt with REXT open and shorted (TRIM_FAIL expected) |
 | `make match-steps` | largest bank step over all codes at ss and ff |
+| `make crossings` | each block's shortest bench, and the trimmed macro, at four crossings of the corners, supplies, temperatures and passives |
+| `make slow-ramp` | the macro's start-up from a 100 us supply ramp with EN tied to the supply, at ss and -40 C |
+| `make layout` | draws the bank and replica array in Magic (`build/layout/array.gds`) and plots it to `doc/figures/array_layout.png` |
 
 The sweeps write `build/sweeps/NAME.csv` and are not run in CI; their last
 results are typed into `doc/sweeps.rst`.
@@ -122,6 +128,7 @@ the REXT path below 5 ohm to stay within the bank error budget.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit a block; `array.spice` is typed out by `scripts/gen_array.py` |
+| `layout/` | the Magic script that draws the array, and its plot script |
 | `rtl/` | the trim controller and its co-simulation wrapper |
 | `benches/` | ngspice decks of the sign-off benches; `blocks/` holds block decks for the sweeps |
 | `comrel/` | measurement code and the command benches (trim, freq, drift) |

@@ -6,7 +6,7 @@
 
 * Every unit is 2.85 um x 4.0 um (about 600 ohm with its head), so a = 23/80
 * holds at every corner and temperature. The ptat sink pulls from SINK, ten
-* units above the tap, for headroom.
+* units above the tap, for headroom. Typed out by scripts/gen_divider.py.
 
 * lower leg, 23 units from VSS to the tap
 XR1  n1    VSS   VSS sky130_fd_pr__res_high_po W=2.85 L=4.0

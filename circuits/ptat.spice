@@ -30,7 +30,8 @@ XMN2G D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123
 XMN2H D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * Rp, 73 divider units in series (43.8 kohm)
-* Vc is then VT ln 8 times a ratio of unit counts.
+* Vc is then VT ln 8 times a ratio of unit counts. Typed out by
+* scripts/gen_divider.py.
 XRP1  p1   VSS  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP2  p2   p1   VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP3  p3   p2   VSS sky130_fd_pr__res_high_po W=2.85 L=4.0

@@ -6,8 +6,10 @@ res_high_po and res_generic_po sheets together, so this bench moves each sheet
 alone to the ends of its spread, trims at 27 C and runs the macro with the code
 found."""
 
+import os
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from comrel import measure, simulate, trim
@@ -48,17 +50,29 @@ def crossed_header(folder, factor, parameter=HIGH_PO, label="sheet"):
     return target
 
 
-def main(argv):
-    folder = simulate.run_dir()
+def crossed_case(label, parameter, factor):
+    """Trim and frequency of one case, in a run folder of its own."""
+    folder = simulate.run_dir() / label
+    folder.mkdir(exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = str(folder)
     vdd = float(simulate.environment("SIGNOFF_VDD"))
-    for label, parameter, factor in CASES:
-        header = crossed_header(folder, factor, parameter, label)
-        table = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, header=header,
-                              name=f"trim_{label}")
-        code, _ = trim.trim_result(table, vdd)
+    header = crossed_header(folder, factor, parameter, label)
+    table = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, header=header,
+                          name=f"trim_{label}")
+    code, _ = trim.trim_result(table, vdd)
+    frequency = simulate.oscillator_frequency(f"crossed_{label}", code, temp=TRIM_TEMP_C,
+                                              header=header)
+    return code, frequency
+
+
+def main(argv):
+    # One worker a case, each with its own folder, because the macro decks
+    # rewrite their local copies of the project files.
+    workers = min(len(CASES), len(os.sched_getaffinity(0)))
+    with ProcessPoolExecutor(workers) as pool:
+        results = list(pool.map(crossed_case, *zip(*CASES)))
+    for (label, _, _), (code, frequency) in zip(CASES, results):
         print(f"trim_code_{label} = {code}")
-        frequency = simulate.oscillator_frequency(f"crossed_{label}", code, temp=TRIM_TEMP_C,
-                                                  header=header)
         print(f"freq_{label}_mhz = {frequency * 1e-6:.6g}")
         print(f"freq_mhz = {frequency * 1e-6:.6g}")
     return 0

@@ -28,7 +28,7 @@ CASES = [
 ]
 
 
-def crossed_header(folder, factor, parameter=HIGH_PO, label="sheet"):
+def crossed_header(folder, factor, parameter, label):
     """The run's header with one poly sheet alone scaled by factor."""
     header = Path(simulate.environment("SIGNOFF_HEADER"))
     text = header.read_text()

@@ -9,16 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from comrel import measure
+from comrel import measure, simulate
 from comrel.spicedata import read_table
 
 # ---------------------------------------------------------------- windows
 # Times follow the stimulus of each deck in benches/ and of comrel/supply.py.
-# ptat's Vc settles within 1% up to 6.7 us after enable (ss, -40 C), so the
-# frequency is taken from 6 us on.
-OSC_SETTLE = 6.0e-6
+OSC_SETTLE = simulate.OSC_SETTLE
 SUPPLY_WINDOWS = {1.8: (7e-6, 9e-6), 1.62: (11e-6, 13e-6), 1.98: (15e-6, 17e-6)}
-IDD_WINDOW = (6e-6, 9e-6)
+IDD_WINDOW = (OSC_SETTLE, 9e-6)
 
 
 def run_dir():

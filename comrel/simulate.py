@@ -140,7 +140,8 @@ def control(table, saves, stop):
 
 
 # ---------------------------------------------------------------- oscillator
-# Held until ptat's Vc has settled, as in post.OSC_SETTLE
+# ptat's Vc comes within 1% of its value 3 to 8.4 us after enable, so the
+# frequency is taken from 6 us on, here and in the deck benches.
 OSC_STOP = "9u"
 OSC_SETTLE = 6.0e-6
 

@@ -48,9 +48,11 @@ SAVES = ["v(clk)", "v(vdd)", "v(vref)", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.vth)
 
 # divider tap, lower leg over all units, as a unit count
 DIVIDER_A = 23 / 80
-# ptat settles within about 1.6 us of RUN, so Vc is also taken 2.5 to 3 us
-# into each case, averaged over two cycles for the comparators' kick on VTH
-SETTLED = (2.5e-6, 3.0e-6)
+# Vc is also taken 2.5 to 3 us into each case, the latest that every case
+# allows before the next one starts, averaged over two cycles for the
+# comparators' kick on VTH. ptat is not settled by then (3 to 8.4 us); the
+# reading shows that it has started.
+LATE = (2.5e-6, 3.0e-6)
 
 
 def case_starts(table, vdd):
@@ -83,9 +85,9 @@ def figures(table, vdd):
         vref = np.interp(start + delay, time, table["v(vref)"])
         out.append((f"{case}_first_cycle_vth_mv", 1e3 * vth))
         out.append((f"{case}_first_cycle_vc_mv", 1e3 * (DIVIDER_A * vref - vth)))
-        window = (time >= start + SETTLED[0]) & (time <= start + SETTLED[1])
-        settled = DIVIDER_A * table["v(vref)"][window] - table["v(xdut.vth)"][window]
-        out.append((f"{case}_settled_vc_mv", 1e3 * float(np.mean(settled))))
+        window = (time >= start + LATE[0]) & (time <= start + LATE[1])
+        late = DIVIDER_A * table["v(vref)"][window] - table["v(xdut.vth)"][window]
+        out.append((f"{case}_3us_vc_mv", 1e3 * float(np.mean(late))))
     return out
 
 

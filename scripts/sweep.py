@@ -22,7 +22,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from sim import header_text, prepare, write_spiceinit  # noqa: E402
-from comrel import freq, post, simulate, trim  # noqa: E402
+from comrel import freq, measure, post, simulate, trim  # noqa: E402
+from comrel.spicedata import read_table  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -283,9 +284,6 @@ RAMP_STOP = "110u"
 
 
 def slow_ramp():
-    from comrel import measure
-    from comrel.spicedata import read_table
-
     folder = OUT / "slow_ramp"
     folder.mkdir(parents=True, exist_ok=True)
     prepare(folder, "ss", 1.62, -40)

@@ -75,7 +75,7 @@ def test_crossed_header_scales_one_sheet(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(f".param corner_factor=1\n.include {parameters}\n.temp 27\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    result = crossed.crossed_header(tmp_path, 0.856)
+    result = crossed.crossed_header(tmp_path, 0.856, crossed.HIGH_PO, "sheet")
     text = result.read_text()
     assert str(parameters) not in text
     copy = tmp_path / "res_sheet_0.856.spice"
@@ -83,6 +83,12 @@ def test_crossed_header_scales_one_sheet(tmp_path, monkeypatch):
     scaled = copy.read_text()
     assert "{278.2000+corner_factor*0.0}" in scaled
     assert "{48.2+corner_factor*0.0}" in scaled
+
+    generic = crossed.crossed_header(tmp_path, 0.873, crossed.GENERIC_PO, "generic").read_text()
+    scaled = (tmp_path / "res_generic_0.873.spice").read_text()
+    assert str(tmp_path / "res_generic_0.873.spice") in generic
+    assert "{42.0786+corner_factor*0.0}" in scaled
+    assert "{325.0+corner_factor*0.0}" in scaled
 
 
 def test_crossed_header_needs_the_parameter_file(tmp_path, monkeypatch):
@@ -92,4 +98,4 @@ def test_crossed_header_needs_the_parameter_file(tmp_path, monkeypatch):
     header.write_text(".temp 27\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(measure.MeasureError):
-        crossed.crossed_header(tmp_path, 0.856)
+        crossed.crossed_header(tmp_path, 0.856, crossed.HIGH_PO, "sheet")

@@ -48,7 +48,7 @@ def test_charged_state_is_reported():
     assert figures["trim_high_after_ramp"] == 0.0
     # 23/80 of 600 mV less 150 mV
     assert figures["ramp_first_cycle_vc_mv"] == pytest.approx(22.5)
-    assert figures["pulse_settled_vc_mv"] == pytest.approx(22.5)
+    assert figures["pulse_3us_vc_mv"] == pytest.approx(22.5)
 
 
 def test_trim_mode_after_the_ramp_is_flagged():

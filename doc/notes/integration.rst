@@ -71,3 +71,14 @@ bringing the blocks together, and each note gives the cause and the fix.
     The command benches now copy the compiled controller into the run folder
     under a lower-case name, and a log that reports a file it cannot open or
     a port count that does not match now voids the run.
+
+2.9 Trim on a rail at two crossings
+    With ss transistors and the kit's low resistor corner the trim at 27 C and
+    1.8 V ended at code 0, and with ff transistors and the high resistor
+    corner at code 127 (make crossings). The crossings that keep transistors
+    and passives together ended at codes 103 (ss) and 20 (ff), so the
+    transistor corner moves the code by more than the margin left at each end
+    of the bank. The cause of that movement was not found in this step, and
+    nothing was changed. The frequency stayed within 3.90 to 4.01 MHz in both
+    cases, but TRIM_FAIL would be raised, so the case is listed as unmet in
+    the pending list.

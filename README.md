@@ -68,9 +68,9 @@ Run: `signoff run signoff/comrel.toml` in the CI run on a clean clone, verdict S
 | comp_offset | at most 1.0 mV, sigma of 40 | 2.387671 mV at tt, sigma of 40 samples | missed | schematic |
 <!-- end results -->
 
-One osc run at tt (9 us of the whole macro, controller co-simulated) takes
-about 55 CPU seconds, a rate of 0.16 simulated microseconds per CPU second.
-The benches were sized from it. In the CI run above, `signoff run
+One `make sim` run at tt (9 us of the whole macro on its schematics, the
+controller co-simulated) took 209 CPU seconds, a rate of 0.043 simulated
+microseconds per CPU second. In the CI run above, `signoff run
 signoff/comrel.toml` took 1732 s of wall time on 8 cores, inside a CI run of
 29 min 41 s.
 

@@ -13,8 +13,8 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 export PDK_ROOT
 
-.PHONY: all logic layout sim test unit signoff blocks comp-sweep divider-corners trim-rext \
-        match-steps crossings slow-ramp ptat-sweep clean
+.PHONY: all logic logic-bench layout sim test unit signoff blocks comp-sweep divider-corners trim-rext \
+        match-steps crossings slow-ramp ptat-sweep flow mismatch datasheet-plots clean
 
 all: logic
 
@@ -28,6 +28,9 @@ $(BUILD)/logic/trim_logic: $(BUILD)/logic/trim_ctrl_syn.v rtl/trim_logic.v
 	  rtl/trim_logic.v $< $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
 
 logic: $(BUILD)/logic/trim_logic
+
+logic-bench:
+	$(PYTHON) -m comrel.logic
 
 circuits/array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
@@ -49,9 +52,22 @@ $(BUILD)/layout/array.gds: layout/array.tcl
 doc/figures/array_layout.png: $(BUILD)/layout/array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
+# ---------------------------------------------------------------- flow
+flow:
+	$(PYTHON) -m comrel.flow
+
+# ---------------------------------------------------------------- model
+# Writes model/mismatch.csv, the sigmas of the model's yield; committed.
+mismatch: logic layout
+	$(PYTHON) scripts/mismatch.py
+
 # ---------------------------------------------------------------- simulation
 sim: logic
 	$(PYTHON) scripts/sim.py --plot doc/figures/clock_tt.png
+
+# Trims at three corners, then runs the macro over temperature and supply.
+datasheet-plots: logic
+	$(PYTHON) scripts/datasheet_plots.py
 
 # ---------------------------------------------------------------- tests
 unit:
@@ -72,6 +88,10 @@ divider-corners:
 
 ptat-sweep:
 	$(PYTHON) scripts/sweep.py ptat
+
+.PHONY: bias-sweep
+bias-sweep:
+	$(PYTHON) scripts/sweep.py bias
 
 trim-rext: logic
 	$(PYTHON) scripts/sweep.py trim-rext

@@ -16,7 +16,7 @@ Vstart     trim_start_src 0 0
 
 .control
 save clk i(Vsupply)
-tran 2n 9u
+tran 2n 5.5u
 set wr_singlescale
 set wr_vecnames
 wrdata idd.txt v(clk) i(Vsupply)

@@ -16,7 +16,7 @@ Vstart     trim_start_src 0 0
 
 .control
 save clk
-tran 2n 9u
+tran 2n 5.5u
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(clk)

@@ -8,28 +8,28 @@
 XEIP enb RUN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEIN enb RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pmos mirror, 1.4 uA a side
-XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 400 um2, its ratio error goes straight into the sink
-XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* pmos mirror, 3.2 uA a side
+XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 200 um2, its ratio error reaches the sink 1.5 times
+XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * cascodes, lvt, gates on NG
-* XMN1 and XMN2 then sit at about 0.15 V of Vds whatever VDD is, to avoid
+* XMN1 and XMN2 then sit at about 0.12 V of Vds whatever VDD is, to avoid
 * the supply reaching I Rp through the DIBL of XMN2.
-XMC1 NG NG D1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32  $ lvt and W/L 80, leaves XMN1 about 5 VT
-XMC2 PG NG D2 VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.5 nf=32 ad=92.8 as=92.8 pd=658.56 ps=658.56  $ 8 x XMC1, as the pair
+XMC1 NG NG D1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64  $ lvt and W/L 160, leaves XMN1 about 5 VT
+XMC2 PG NG D2 VSS sky130_fd_pr__nfet_01v8_lvt W=640 L=0.5 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ 8 x XMC1, as the pair
 
 * nmos pair, K = 8, body at VSS so that I Rp = VT ln K
-XMN1  D1 NG VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48  $ W/L 10, near weak inversion at 1.4 uA
-XMN2A D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMN2B D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMN2C D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMN2D D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMN2E D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMN2F D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMN2G D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XMN2H D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMN1  D1 NG VSS VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9  $ W/L 15 holds Vc's slope, 184 um2 holds its sigma
+XMN2A D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+XMN2B D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+XMN2C D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+XMN2D D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+XMN2E D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+XMN2F D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+XMN2G D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+XMN2H D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
 
-* Rp, 73 divider units in series (43.8 kohm)
+* Rp, 37 divider units in series (22.2 kohm)
 * Vc is then VT ln 8 times a ratio of unit counts. Typed out by
 * scripts/gen_divider.py.
 XRP1  p1   VSS  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
@@ -68,64 +68,44 @@ XRP33 p33  p32  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP34 p34  p33  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP35 p35  p34  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP36 p36  p35  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP37 p37  p36  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP38 p38  p37  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP39 p39  p38  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP40 p40  p39  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP41 p41  p40  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP42 p42  p41  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP43 p43  p42  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP44 p44  p43  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP45 p45  p44  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP46 p46  p45  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP47 p47  p46  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP48 p48  p47  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP49 p49  p48  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP50 p50  p49  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP51 p51  p50  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP52 p52  p51  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP53 p53  p52  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP54 p54  p53  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP55 p55  p54  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP56 p56  p55  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP57 p57  p56  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP58 p58  p57  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP59 p59  p58  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP60 p60  p59  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP61 p61  p60  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP62 p62  p61  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP63 p63  p62  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP64 p64  p63  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP65 p65  p64  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP66 p66  p65  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP67 p67  p66  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP68 p68  p67  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP69 p69  p68  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP70 p70  p69  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP71 p71  p70  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP72 p72  p71  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP73 SRC  p72  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
+XRP37 SRC  p36  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 
-* sink, twice XMN1, 2.8 uA out of the divider
-XMS SINK NG VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=6 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96  $ long channel against DIBL at 0.2 V
+* sink, one XMN1, 3.3 uA out of the divider
+XMS SINK NG VSS VSS sky130_fd_pr__nfet_01v8 W=52.75 L=3.5 nf=5 ad=15.2975 as=15.2975 pd=108.4 ps=108.4  $ length of XMN1, which sets its Vt, and 0.5% wider to centre Vc
 
 * start-up
-* sense rises through the weak pull-up only while NG is near VSS, and XMST
-* then pulls PG low. Once NG is up XMSN holds sense within millivolts of VSS.
-* XMST is long because a strong kick carried NG past its operating point, and
-* the loop took 6 us to pull 37 pF of gate back.
-XMPU1 pu1   enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, five in series
-XMPU2 pu2   enb pu1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPU3 pu3   enb pu2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPU4 pu4   enb pu3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPU5 sense enb pu4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSN  sense NG  VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=6 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48  $ as XMN1, so it tracks the pair
-XMST  PG  sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=8 nf=1 ad=0.203 as=0.203 pd=2.0 ps=2.0  $ long, to limit the kick into NG
+* While NG is low, zlow is high and XMW holds sense at VDD. XMK then drives NG
+* from VDD, and XMB moves charge from PG into NG, so that both nodes are near
+* their operating points about 0.1 us after RUN rises. Once NG is up, sense
+* compares 0.1 of the mirror current (XMPS) with 0.2 of XMN1's (XMSN). With
+* PG settled the mirror carries XMN2's current, so the kick ends by itself
+* when XMN2 carries less than twice XMN1's current, at two thirds of the final
+* current, at every corner and supply.
+XMPU1 pu1   enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, five in series
+XMPU2 pu2   enb pu1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPU3 pu3   enb pu2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPU4 pu4   enb pu3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPU5 zlow  enb pu4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZN  zlow  NG  VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ trips near a tenth of XMN1's current density
+XMZIP zb    zlow VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+XMZIN zb    zlow VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW   sense zb  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ full VDD on sense, also on a supply ramp
+XMPS  sense PG  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.1 of XMP2, its length
+XMSN  sense NG  VSS VSS sky130_fd_pr__nfet_01v8 W=10.5 L=3.5 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ 0.2 of XMN1, its length
+XMK   VDD   sense kick VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, to keep the 1.98 V kick under 3% overshoot
+
+* PG to NG bridge
+* XMBD blocks the path from NG back to PG, because at 1.62 V PG settles below
+* NG and a two-way bridge held the loop at PG = NG.
+XMBD  PG    PG  bd   VSS sky130_fd_pr__nfet_03v3_nvt W=2 L=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ native, lowest drop in the kit
+XMB   bd    sense kick VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, a stronger bridge pulls PG past its operating point at 1.98 V
+XMKS  kick  RUN NG   VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ breaks the kick path while off
 
 * off state
-XMOP PG  RUN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMON NG  enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOS sense enb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PG is not pulled to VDD. With NG held at VSS no path carries current, XMP2
+* leaves PG near one threshold below VDD, and the kick then has less to move.
+XMZP  zlow  RUN VDD  VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMON  NG    enb VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire load, sink line to the divider
 Cwire_sink SINK VSS 10f

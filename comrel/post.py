@@ -15,8 +15,8 @@ from comrel.spicedata import read_table
 # ---------------------------------------------------------------- windows
 # Times follow the stimulus of each deck in benches/ and of comrel/supply.py.
 OSC_SETTLE = simulate.OSC_SETTLE
-SUPPLY_WINDOWS = {1.8: (7e-6, 9e-6), 1.62: (11e-6, 13e-6), 1.98: (15e-6, 17e-6)}
-IDD_WINDOW = (OSC_SETTLE, 9e-6)
+SUPPLY_WINDOWS = {1.8: (3.5e-6, 5.5e-6), 1.62: (7.5e-6, 9.5e-6), 1.98: (11.5e-6, 13.5e-6)}
+IDD_WINDOW = (OSC_SETTLE, 5.5e-6)
 
 
 def run_dir():

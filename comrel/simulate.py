@@ -140,10 +140,10 @@ def control(table, saves, stop):
 
 
 # ---------------------------------------------------------------- oscillator
-# ptat's Vc comes within 1% of its value 3 to 8.4 us after enable, so the
-# frequency is taken from 6 us on, here and in the deck benches.
-OSC_STOP = "9u"
-OSC_SETTLE = 6.0e-6
+# ptat's Vc comes within 1% of its value at most 2.8 us after enable, so the
+# frequency is taken from 3.5 us on, here and in the deck benches.
+OSC_STOP = "5.5u"
+OSC_SETTLE = 3.5e-6
 
 
 def oscillator_frequency(name, code, temp=None, vdd=None, side=None, header=None):

@@ -12,11 +12,11 @@ from comrel import post, simulate
 
 CODES = (0, 127)
 
-# 1.8 V is held for 9 us, until ptat's Vc has settled after enable, and each
-# later level for 4 us; the first 2 us of each step settle the loop.
-SUPPLY = "pwl(0 1.8 9u 1.8 9.02u 1.62 13u 1.62 13.02u 1.98 17u 1.98)"
-ENABLE = "pwl(0 0 0.2u 0 0.201u 1.8 9u 1.8 9.02u 1.62 13u 1.62 13.02u 1.98)"
-STOP = "17u"
+# 1.8 V is held for 5.5 us, until ptat's Vc has settled after enable, and
+# each later level for 4 us; the first 2 us of each step settle the loop.
+SUPPLY = "pwl(0 1.8 5.5u 1.8 5.52u 1.62 9.5u 1.62 9.52u 1.98 13.5u 1.98)"
+ENABLE = "pwl(0 0 0.2u 0 0.201u 1.8 5.5u 1.8 5.52u 1.62 9.5u 1.62 9.52u 1.98)"
+STOP = "13.5u"
 
 
 def main(argv):

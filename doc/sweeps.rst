@@ -91,9 +91,12 @@ to VSS at code 127, and TRIM_FAIL is high in both cases.
 5 Bank steps at the poly CD extremes (make match-steps)
 =======================================================
 
-The largest step of the bank resistance between neighbouring codes is 0.325%
-at ss and 0.325% at ff, both at code 0, where one LSB is largest. No code
-leaves a gap wider than one LSB.
+The bank was widened in reach after the crossings below (integration design
+notes, section 2.9), and this target was run again on the new schematic on
+2026-12-25. The largest step of the bank resistance between neighbouring
+codes is 0.357% at ss and 0.356% at ff, both from code 0 to 1, where one LSB
+is largest. The smallest is 0.246% at both, from code 126 to 127. No code
+leaves a gap wider than one LSB. The first bank gave 0.325% at both corners.
 
 6 Threshold correction (make ptat-sweep)
 ========================================
@@ -108,36 +111,41 @@ that Vc leaves a 1% band about the ramped copy's settled value. The limits are
 a sink Vds of at least 4.5 VT at 85 C, Vc within 3% of its value at tt over
 process, within 1.5% of its 1.8 V value over supply, a sigma under 1.5%, and
 a start-up of 0.5 us. The table below gives the extremes of the 27 cases
-(three corners, three supplies, three temperatures).
+(three corners, three supplies, three temperatures), typed from the CSV that
+make ptat-sweep wrote on 2026-12-25 for the start-up of the threshold design
+notes, section 2.6.
 
 ==============================  ===================  ==============================
 Figure                          Range                Cases of the ends
 ==============================  ===================  ==============================
-Vc at 27 C                      26.48 to 26.91 mV    tt 1.62 V, ss 1.98 V
-Vc at -40 C                     21.31 to 21.79 mV    ss 1.62 V, ff 1.98 V
-Vc at 85 C                      31.02 to 31.73 mV    ff 1.62 V, ss 1.98 V
-Vc against tt, process          -0.67% to +0.42%     ff 85 C 1.98 V, ss 85 C 1.98 V
-Vc against 1.8 V, supply        -0.96% to +0.93%     ss -40 C 1.62 V and 1.98 V
-sink Vds                        6.46 to 10.67 VT     ff 85 C 1.98 V, ss -40 C 1.62 V
-VREF load (divider and sink)    12.04 to 16.03 uA    ss 85 C 1.62 V, ff -40 C 1.98 V
-ptat supply current             2.46 to 4.78 uA      ss -40 C 1.62 V, ff 85 C 1.98 V
-Vc within 1% after RUN rises    3.04 to 8.42 us      tt 85 C 1.98 V, ss 85 C 1.62 V
-Vc overshoot after RUN rises    0 to 158%            1.62 V cases, ss -40 C 1.98 V
-Vc reaches 99%, from the ramp   5.22 to 12.80 us     ff -40 C 1.98 V, ss 85 C 1.62 V
-Vc overshoot on the ramp        0 to 159%            1.62 V cases, ss -40 C 1.98 V
+Vc at 27 C                      26.39 to 26.91 mV    ss 1.62 V, ff 1.98 V
+Vc at -40 C                     21.22 to 21.80 mV    ss 1.62 V, ff 1.98 V
+Vc at 85 C                      31.15 to 31.65 mV    ss 1.62 V, ff 1.98 V
+Vc against tt, process          -0.40% to +0.65%     ss -40 C 1.62 V, ff -40 C 1.62 V
+Vc against 1.8 V, supply        -0.93% to +0.91%     ss -40 C 1.62 V and 1.98 V
+sink Vds                        6.44 to 10.68 VT     ff 85 C 1.98 V, ss -40 C 1.62 V
+VREF load (divider and sink)    12.03 to 16.03 uA    ss 85 C 1.62 V, ff -40 C 1.98 V
+ptat supply current             5.07 to 9.69 uA      ss -40 C 1.62 V, ff 85 C 1.98 V
+Vc within 1% after RUN rises    1.43 to 2.35 us      ff 85 C 1.98 V, ss -40 C 1.62 V
+Vc overshoot after RUN rises    0 to 2.15%           ss -40 C 1.62 V, ff 27 C 1.98 V
+Vc reaches 99%, from the ramp   4.75 to 7.53 us      ff 85 C 1.98 V, ss -40 C 1.62 V
+Vc overshoot on the ramp        0 to 5.54%           1.62 V cases, ff 85 C 1.98 V
 ==============================  ===================  ==============================
 
 The 40 samples of tt_mm at 1.8 V and 27 C (seeds 1 to 40) give Vc a mean of
-26.65 mV and a sigma of 0.943%. Every static limit is met. Vc rises 46% from
+26.57 mV and a sigma of 1.454%. Every static limit is met. Vc rises 46% from
 -40 C to 85 C while absolute temperature rises 54%, and x = Vc/VTH is about
-0.18 at 27 C. The start-up is not. At 1.62 V the kick is weak and Vc creeps
-up from below for up to 8.4 us, and at 1.98 V it overshoots by up to 158%
-before it settles, because the start-up device's drive follows the supply.
-The frequency benches take their figures from 6 us after enable, and the
-start-up budget is listed as unmet in signoff/pending.
+0.18 at 27 C. The start-up is not. Vc settles within 1% in 1.43 to 2.35 us
+and overshoots by at most 5.5%, against a budget of 0.5 us, which this
+circuit cannot reach within its sigma and supply limits (threshold design
+notes, section 2.3). The first cut settled in 3.04 to 8.42 us and overshot
+by up to 158%. The frequency benches now take their figures from 3.5 us
+after enable, and the start-up budget is listed as unmet in signoff/pending.
+The crossings of section 7 were run on the first cut's ptat and were not run
+again.
 
 7 Crossings of the ranges (make crossings)
-=========================================
+==========================================
 
 Each block's shortest bench, and the freq bench of the whole macro, runs
 once at four crossings that the corners leave out. Each case is named by its
@@ -188,6 +196,10 @@ TRIM_CLK period. ptat's Vc overshoots by 46% at ff_passives_high before it
 settles. The OTA tail margin of 0.103 V at ss_passives_low is the lowest
 found and is part of the OTA headroom item of the pending list.
 
+These runs were made on the first bank. Its reach was then widened
+(integration design notes, section 2.9), where the two trims that ended on a
+rail were run again on the new bank. The other figures were not run again.
+
 8 Start-up from a slow supply ramp (make slow-ramp)
 ===================================================
 
@@ -198,3 +210,59 @@ at 90.0 us, within 1 ns of the supply reaching 90% of its final value, and the
 frequency from 103 to 110 us is 3.256 MHz (the capacitors are not redrawn to
 their typical value in this run). The bias and ptat start-up on a slow ramp
 is met.
+
+9 Bias start-up (make bias-sweep)
+=================================
+
+The bias block of benches/blocks/bias.sp is loaded with kit devices of the
+gate sizes that hang on PB and NB in the top cell, 34 PMOS units on PB and
+13 NMOS units on NB (current loop design notes, section 2.10). One PB unit and
+one NB unit are probes. Each settling time is the last time that the
+probe's current enters a band of 10% or 1% about its value at the end of
+the run. It is counted from ON and, for a second copy on a 5 us supply ramp
+with ON tied to its supply, from the supply reaching 90% of its final
+value. The budget is 0.5 us to 1% after ON and after the ramp. The table
+below is from make bias-sweep on the kept bias (section 2.13 of those
+notes), whose PB diode is three units. idd is the bias's own supply current.
+
+========  ======  ======  =======  =======  ======  ======  ======  ======  ======  =======  =======
+Corner    VDD     Temp    PB unit  NB unit  idd     PB 10%  PB 1%   NB 10%  NB 1%   PB ramp  NB ramp
+          (V)     (C)     (uA)     (uA)     (uA)    (us)    (us)    (us)    (us)    1% (us)  1% (us)
+========  ======  ======  =======  =======  ======  ======  ======  ======  ======  =======  =======
+tt        1.62    -40       1.941    1.947    8.08   0.197   0.342   0.211   0.358    0.364    0.377
+tt        1.62    27        2.405    2.413    9.95   0.198   0.355   0.213   0.371    0.364    0.380
+tt        1.62    85        2.699    2.709   11.15   0.201   0.367   0.216   0.382    0.356    0.376
+tt        1.80    -40       2.001    2.021    8.50   0.187   0.328   0.201   0.343    0.311    0.347
+tt        1.80    27        2.471    2.494   10.38   0.197   0.351   0.211   0.366    0.296    0.334
+tt        1.80    85        2.768    2.794   11.58   0.205   0.369   0.219   0.384    0.286    0.326
+tt        1.98    -40       2.050    2.085    8.94   0.180   0.318   0.193   0.332    0.294    0.336
+tt        1.98    27        2.524    2.562   10.79   0.193   0.345   0.207   0.360    0.272    0.318
+tt        1.98    85        2.822    2.863   11.97   0.204   0.366   0.219   0.381    0.258    0.307
+ss        1.62    -40       1.656    1.659    6.91   0.219   0.377   0.235   0.394    0.354    0.369
+ss        1.62    27        2.051    2.057    8.49   0.222   0.392   0.238   0.409    0.350    0.369
+ss        1.62    85        2.301    2.308    9.51   0.224   0.403   0.241   0.420    0.339    0.362
+ss        1.80    -40       1.707    1.723    7.28   0.205   0.358   0.220   0.374    0.306    0.343
+ss        1.80    27        2.106    2.125    8.86   0.216   0.383   0.232   0.399    0.288    0.328
+ss        1.80    85        2.357    2.378    9.86   0.225   0.400   0.241   0.417    0.275    0.318
+ss        1.98    -40       1.749    1.779    7.67   0.196   0.345   0.211   0.361    0.290    0.333
+ss        1.98    27        2.151    2.183    9.22   0.211   0.375   0.227   0.391    0.266    0.313
+ss        1.98    85        2.403    2.438   10.21   0.223   0.396   0.239   0.413    0.249    0.300
+ff        1.62    -40       2.389    2.396    9.91   0.173   0.306   0.186   0.319    0.382    0.392
+ff        1.62    27        2.971    2.981   12.27   0.171   0.316   0.185   0.329    0.392    0.403
+ff        1.62    85        3.326    3.338   13.77   0.173   0.327   0.187   0.341    0.390    0.403
+ff        1.80    -40       2.464    2.490   10.42   0.167   0.296   0.179   0.309    0.319    0.352
+ff        1.80    27        3.058    3.086   12.79   0.175   0.316   0.187   0.329    0.310    0.344
+ff        1.80    85        3.418    3.449   14.31   0.183   0.335   0.196   0.349    0.307    0.341
+ff        1.98    -40       2.524    2.567   10.91   0.162   0.288   0.174   0.301    0.299    0.339
+ff        1.98    27        3.124    3.170   13.27   0.174   0.313   0.186   0.326    0.281    0.324
+ff        1.98    85        3.488    3.537   14.79   0.185   0.336   0.198   0.349    0.273    0.317
+========  ======  ======  =======  =======  ======  ======  ======  ======  ======  =======  =======
+
+PB and NB come within 1% 0.29 to 0.42 us after ON and 0.25 to 0.40 us after
+the ramp, so the budget is met in every case. On the ramp at 1.8 and 1.98 V
+both are within 10% before the supply reaches 90%, and at 1.62 V at most
+56 ns after it. The unit current peaks at
+3.1 to 11.9 times its final value for about 30 ns after ON, and the bias
+draws 26 to 87 pA while off. The unit currents equal those of the first cut,
+on which the same bench gave 0.60 to 0.84 us to 1% after ON and 0.32 to
+0.51 us after the ramp.

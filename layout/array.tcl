@@ -5,11 +5,12 @@
 #       layout/array.tcl   (writes $env(ARRAY_GDS))
 
 # ---------------------------------------------------------------- geometry
-# um. The unit generator draws its head metal1 from 28.76 to 30.865 um off
+# um. The unit generator draws its head metal1 from 26.415 to 28.52 um off
 # the centre, and the 2 um dummy's from 0.945 to 3.05 um.
 set pitch         0.83
-set head          30.865
-set head_inner    28.76
+set unit_length   52.94
+set head          28.52
+set head_inner    26.415
 set dummy_length  2.0
 set dummy_head    3.05
 set dummy_inner   0.945
@@ -29,9 +30,9 @@ set rows          3
 # places one bank and one replica string side by side, and a half string is
 # completed by its image through a mid node. Strings of the centre row are
 # entered from the top and bottom in turn, to balance the two inner channels.
-set plan(0) {b2 half 16  b4 half 4  b6 full 4  b6 full 4  b5 full 6  r0 half 6}
-for {set string 0} {$string < 14} {incr string} {lappend plan(0) r0 full 6}
-set plan(1) {b0 half 64  b1 half 32  b3 half 8  b5 half 6}
+set plan(0) {b1 half 32  b3 half 8  b6 full 4  b6 full 4  b5 full 6}
+for {set string 0} {$string < 11} {incr string} {lappend plan(0) r0 full 5}
+set plan(1) {b0 half 64  b2 half 16  b5 half 6  b4 half 4}
 
 set branches {r0 b6 b5 b4 b3 b2 b1 b0}
 set switch_width {b6 10 b5 5 b4 2.5 b3 1 b2 1 b1 1 b0 1}
@@ -43,7 +44,11 @@ proc rect {layer x1 y1 x2 y2} {
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
+# The centre is snapped to the grid first. A centre off the grid rounds the
+# box to 0.255 um, and the kit's via procedure then draws nothing.
 proc via {kind x y} {
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
     set half [expr {$kind == 1 ? 0.13 : 0.14}]
     box [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
         [um [expr {$x + $half}]] [um [expr {$y + $half}]]
@@ -63,7 +68,7 @@ proc resistor {cell length} {
     dict set params guard 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw $params
 }
-resistor unit 57.63
+resistor unit $unit_length
 resistor dummy $dummy_length
 
 cellname create piece

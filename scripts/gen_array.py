@@ -9,14 +9,16 @@ from pathlib import Path
 
 # ---------------------------------------------------------------- unit
 UNIT_W = 0.35            # um, every res_high_po unit of every branch
-UNIT_L = 57.63           # um, 58.4 kohm with its head at tt
+UNIT_L = 52.94           # um, 53.6 kohm with its head at tt
 GENERIC_W = 2.4          # um, res_generic_po piece of each branch
 GENERIC_L = 2.42         # um, W L >= 5.8 um2 keeps its sigma under 0.02% of R0
 
 # ---------------------------------------------------------------- branches
 # name, bit (None for R0), units in series, strings in parallel, switch W
+# R0 = 5/22 of R1 lets the bank meet REXT for sheet factors 0.817 to 1.186
+# of tt, which covers the crossings of poly CD with the resistor corners.
 BRANCHES = [
-    ("r0",  None, 6, 29, None),
+    ("r0",  None, 5, 22, None),
     ("b6",  6,    4,  4, 10.0),
     ("b5",  5,    6,  3,  5.0),
     ("b4",  4,    4,  1,  2.5),

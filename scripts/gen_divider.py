@@ -14,9 +14,9 @@ UNIT = "VSS sky130_fd_pr__res_high_po W=2.85 L=4.0"
 LOWER = 23              # units from VSS to the tap, a = 23/80
 TO_SINK = 10            # units from the tap to the sink node
 UPPER = 47              # units from the sink node to VREF
-RP_UNITS = 73           # Rp of ptat, 43.8 kohm
-RP_BEGIN = "* Rp, 73 divider units in series (43.8 kohm)"
-RP_END = "* sink, twice XMN1, 2.8 uA out of the divider"
+RP_UNITS = 37           # Rp of ptat, 22.2 kohm
+RP_BEGIN = "* Rp, 37 divider units in series (22.2 kohm)"
+RP_END = "* sink, one XMN1, 3.3 uA out of the divider"
 DIVIDER_COLUMNS = (5, 6)  # name and node widths
 PTAT_COLUMNS = (6, 5)
 
@@ -42,7 +42,8 @@ def divider():
         "",
         ".subckt divider VREF VTH SINK VSS",
         "",
-        "* Every unit is 2.85 um x 4.0 um (about 600 ohm with its head), so a = 23/80",
+        "* Every unit is 2.85 um x 4.0 um (about 600 ohm with its head), so a = "
+        f"{LOWER}/{LOWER + TO_SINK + UPPER}",
         "* holds at every corner and temperature. The ptat sink pulls from SINK, ten",
         "* units above the tap, for headroom. Typed out by scripts/gen_divider.py.",
         "",

@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------------
 """python3 scripts/results.py [build/signoff/comrel/report.json]
 
-Rewrites the block between the results markers of README.md."""
+Rewrites the block between the results markers of README.md, and the
+generated tables of doc/datasheet.rst from the same run, its model bench's
+logs included."""
 
 import datetime
 import json
@@ -28,18 +30,29 @@ def rows():
     return limits.get("spec", []) + config().get("spec", [])
 
 
+# Command benches whose figures come from neither the model nor a schematic.
+OWN_SOURCES = {"logic": "RTL and synthesized netlist in Icarus",
+               "flow": "routed controller in OpenROAD"}
+
+
 def source(row):
     """Where the row's figure comes from: the array is the only drawn cell."""
     benches = {bench["name"]: bench for bench in config().get("bench", [])}
-    bench = benches.get(row["figure"].split(".")[0])
+    name = row["figure"].split(".")[0]
+    bench = benches.get(name)
     if bench is None:
         return "no bench yet"
+    if name in OWN_SOURCES:
+        return OWN_SOURCES[name]
     if "cell" in bench:
         drawn = "array" in bench["cell"]
     else:
         deck = (ROOT / bench["deck"]).read_text()
         drawn = "array" in deck or "fixture" in deck
-    return "schematic, array extracted" if drawn else "schematic"
+    text = "schematic, array extracted" if drawn else "schematic"
+    if name == "model":
+        text = ("model and macro" if row["name"] == "model_agreement" else "model") + f" ({text})"
+    return text
 
 
 def limit_text(row):
@@ -85,6 +98,150 @@ def table(report, path):
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- datasheet
+CORNERS = ("tt", "ss", "ff")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+
+
+def run_name(report, path):
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return (f"``signoff run signoff/comrel.toml`` in the CI run on a clean clone of "
+            f"{stamp:%Y-%m-%d %H:%M} UTC (verdict SIGNOFF {report['verdict']})")
+
+
+def rst_table(header, body):
+    """A simple reStructuredText table with columns as wide as their longest cell."""
+    widths = [max(len(str(row[column])) for row in [header] + body)
+              for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda row: "  ".join(f"{str(cell):<{width}}"
+                                 for cell, width in zip(row, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(row) for row in body] + [rule])
+
+
+def parsed_item(text):
+    """Worst figure, its unit and where, from a spec item's text."""
+    match = re.match(r"^([-+0-9.eE]+) (\S+)(?: \([^)]*\))? at ([^;]+)", text)
+    if not match:
+        return None
+    return float(match.group(1)), match.group(2), match.group(3)
+
+
+def margin_text(row, value):
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return f"{min(margins):.4g}"
+
+
+def spec_table(report):
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    notes = report["checks"]["spec"]["notes"]
+    body = []
+    for row in rows():
+        name = row["name"]
+        text = items[name]["text"] if name in items else next(
+            (note.split(": ", 1)[-1] for note in notes if note.startswith(f"stretch row {name}")),
+            "")
+        parsed = parsed_item(text)
+        if parsed is None or "no [[bench]]" in text:
+            figure, margin, where = "not built", "", ""
+        else:
+            value, unit, where = parsed
+            figure, margin = f"{value:.4g} {unit}", margin_text(row, value)
+        status = ("stretch" if row.get("stretch") else
+                  "met" if items.get(name, {}).get("status") == "pass" else "not met")
+        body.append([name, limit_text(row), figure, margin, where.strip(), status, source(row)])
+    return rst_table(["Row", "Limit", "Worst figure", "Margin", "Where", "Status", "Source"],
+                     body)
+
+
+def model_figures(folder):
+    """Figures printed by the model bench at each corner of the run."""
+    found = {}
+    for corner in CORNERS:
+        log = folder / "spec" / "model" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"{log} is missing")
+        found[corner] = {match.group(1): float(match.group(2))
+                         for match in map(FIGURE.match, log.read_text().splitlines()) if match}
+    return found
+
+
+def number(value):
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
+def corner_table(figures, names):
+    body = [[label] + [number(figures[corner][name]) for corner in CORNERS]
+            for label, name in names]
+    return rst_table(["Figure"] + list(CORNERS), body)
+
+
+MODEL_ROWS = [("trim code at 27 C", "trim_code"), ("a", "a"), ("VREF at the pin (V)", "vref_v"),
+              ("Vc (mV)", "vc_mv"), ("kick on VTH (mV)", "kick_mv"), ("VTH (mV)", "vth_mv"),
+              ("k", "k"), ("OTA offset (mV)", "ota_offset_mv"),
+              ("trim error (%)", "trim_error_pct"), ("Rrep (ohm)", "rrep_ohm"),
+              ("charging current (uA)", "charging_current_ua"), ("C, ramp node (pF)", "c_pf"),
+              ("td (ns)", "td_ns"), ("model (MHz)", "model_freq_mhz"),
+              ("transistors (MHz)", "transistor_freq_mhz"), ("error (%)", "error_pct")]
+JITTER_ROWS = [("ramp slope (mV/ns)", "ramp_slope_mv_per_ns"),
+               ("comparator noise (uV rms)", "comparator_noise_uv"),
+               ("kT/C from .noise (uV rms)", "ktc_noise_uv"),
+               ("kT/C, textbook (uV rms)", "ktc_textbook_uv"),
+               ("VTH noise (uV rms)", "threshold_noise_uv"),
+               ("of it, divider poly resistors (uV rms)", "divider_resistor_noise_uv"),
+               ("comparator term (ps)", "jitter_comparator_ps"),
+               ("kT/C term (ps)", "jitter_ktc_ps"),
+               ("charging source term (ps)", "jitter_source_ps"),
+               ("VTH term (ps)", "jitter_threshold_ps"),
+               ("period jitter (ps rms)", "jitter_ps")]
+
+
+def yield_table(figures):
+    tt = figures["tt"]
+    body = [[name[len("sigma_"):-len("_pct")].replace("_", " "), f"{value:.3g}"]
+            for name, value in tt.items() if name.startswith("sigma_")]
+    body.append(["all terms, 200 dies", f"{tt['die_sigma_pct']:.3g}"])
+    return rst_table(["Term", "Sigma of f (%)"], body)
+
+
+def mim_table(figures):
+    tt = figures["tt"]
+    body = [["low", f"{tt['c_cap_low_pf']:.4g}", f"{tt['freq_cap_low_mhz']:.4g}"],
+            ["typical", f"{tt['c_pf']:.4g}", f"{tt['model_freq_mhz']:.4g}"],
+            ["high", f"{tt['c_cap_high_pf']:.4g}", f"{tt['freq_cap_high_mhz']:.4g}"]]
+    return rst_table(["MIM corner", "C, ramp node (pF)", "f, model (MHz)"], body)
+
+
+def replace_block(text, name, content):
+    begin = f".. generated: {name}, by scripts/results.py from the run named above"
+    end = f".. end {name}"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise SystemExit(f"doc/datasheet.rst must hold the {name} markers once")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n\n{content}\n\n{end}{tail}"
+
+
+def datasheet(report, path):
+    sheet = ROOT / "doc" / "datasheet.rst"
+    text = sheet.read_text()
+    figures = model_figures(path.parent)
+    blocks = {"run": f"Run: {run_name(report, path)}.",
+              "specification": spec_table(report),
+              "model": corner_table(figures, MODEL_ROWS),
+              "jitter": corner_table(figures, JITTER_ROWS),
+              "yield": yield_table(figures) + f"\n\nModel dies within 2%: "
+                       f"{figures['tt']['yield_pct']:.4g}% of 200.",
+              "mim": mim_table(figures)}
+    for name, content in blocks.items():
+        text = replace_block(text, name, content)
+    sheet.write_text(text)
+
+
 def main(argv):
     path = ROOT / (argv[1] if len(argv) > 1 else "build/signoff/comrel/report.json")
     report = json.loads(path.read_text())
@@ -95,6 +252,7 @@ def main(argv):
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     readme.write_text(f"{head}{BEGIN}\n{table(report, path)}\n{END}{tail}")
+    datasheet(report, path)
     return 0
 
 

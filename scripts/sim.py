@@ -30,7 +30,8 @@ PASSIVES = {"tt": ("nom", "nom", "res_typical__cap_typical"),
 
 
 def header_text(corner, vdd, temp, passives=None):
-    """Model lines for a corner of the specification, from the kit's own files.
+    """Model lines for a corner of the specification, from the kit's own files,
+    with Gear integration as in the sign-off configuration.
 
     passives names the corner whose resistor and capacitor files are taken,
     for the crossings of transistors against passives.
@@ -41,6 +42,7 @@ def header_text(corner, vdd, temp, passives=None):
             f".include {combined}/continuous/parameters_res_{res}.spice\n"
             f".include {combined}/continuous/parameters_cap_{cap}.spice\n"
             f".include {combined}/rescap/{rescap}.spice\n"
+            f".option method=gear\n"
             f".temp {temp}\n.param vdd={vdd}\n")
 
 

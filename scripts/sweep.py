@@ -171,6 +171,22 @@ def ptat():
     return rows
 
 
+# ---------------------------------------------------------------- bias
+BIAS_FIGURES = ["pb_unit_ua", "nb_unit_ua", "idd_ua", "idd_off_na", "pb_on_10_us", "pb_on_1_us",
+                "nb_on_10_us", "nb_on_1_us", "overshoot_pb_pct", "pb_ramp_10_us",
+                "pb_ramp_1_us", "nb_ramp_10_us", "nb_ramp_1_us"]
+
+
+def bias():
+    cases = [(corner, vdd, temp) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
+
+    def one(case):
+        return run_block("benches/blocks/bias.sp", BIAS_FIGURES, [case])[0]
+
+    with ThreadPoolExecutor(2) as pool:
+        return list(pool.map(one, cases))
+
+
 def trim_rext():
     rows = []
     for case in ("open", "short"):
@@ -307,7 +323,7 @@ def slow_ramp():
 
 
 SWEEPS = {"comp": comp, "divider": divider, "trim-rext": trim_rext, "match-steps": match_steps,
-          "crossings": crossings, "slow-ramp": slow_ramp, "ptat": ptat}
+          "crossings": crossings, "slow-ramp": slow_ramp, "ptat": ptat, "bias": bias}
 
 
 def main(argv):

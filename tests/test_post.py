@@ -37,7 +37,7 @@ def test_read_table_fails_on_garbage(tmp_path):
 
 
 def test_osc_figures(tmp_path):
-    time = np.arange(0, 9e-6, 0.1e-9)
+    time = np.arange(0, 5.5e-6, 0.1e-9)
     write_table(tmp_path / "osc.txt", {"time": time, "v(clk)": clock(time, 4e6)})
     figures = dict(post.osc(tmp_path, 1.8))
     assert figures["freq_mhz"] == pytest.approx(4.0, rel=1e-3)
@@ -45,9 +45,9 @@ def test_osc_figures(tmp_path):
 
 
 def test_supply_change_from_three_windows(tmp_path):
-    time = np.arange(0, 17e-6, 0.1e-9)
-    frequency = np.where(time < 9e-6, 4.00e6, np.where(time < 13e-6, 3.96e6, 4.02e6))
-    supply = np.where(time < 9e-6, 1.8, np.where(time < 13e-6, 1.62, 1.98))
+    time = np.arange(0, 13.5e-6, 0.1e-9)
+    frequency = np.where(time < 5.5e-6, 4.00e6, np.where(time < 9.5e-6, 3.96e6, 4.02e6))
+    supply = np.where(time < 5.5e-6, 1.8, np.where(time < 9.5e-6, 1.62, 1.98))
     phase = np.cumsum(frequency) * 0.1e-9
     clk = np.where(phase % 1.0 < 0.5, supply, 0.0)
     write_table(tmp_path / "supply.txt", {"time": time, "v(clk)": clk})
@@ -56,7 +56,7 @@ def test_supply_change_from_three_windows(tmp_path):
 
 
 def test_idd_average(tmp_path):
-    time = np.arange(0, 9e-6, 0.1e-9)
+    time = np.arange(0, 5.5e-6, 0.1e-9)
     write_table(tmp_path / "idd.txt", {"time": time, "v(clk)": clock(time, 4e6),
                                        "i(vsupply)": np.full_like(time, -150e-6)})
     assert dict(post.idd(tmp_path, 1.8))["idd_ua"] == pytest.approx(150.0)

@@ -34,19 +34,31 @@ RREF  REFS VREF 500
 XDIV  VREF VTH SINK 0 divider
 XPTAT VDD 0 ON SINK ptat
 
-* ---------------------------------------------------------------- current loop, run mode, code 64
+* ---------------------------------------------------------------- current loop, run mode
+* The replica takes the code, and the bank sits at code 0 as the
+* controller leaves it in run mode. The model bench gives the top cell's
+* capacitor side; the sweep keeps the core's default.
+.param code=64 side=36.5
 XBIAS   VDD 0 ON PB NB bias
 XOTA    VDD 0 ON VREF BANKTOP REPTOP TRIM TRIMB GATE PB NB ota
 XMIRROR VDD 0 ON ONB TRIM TRIMB GATE BANKTOP REXT REPTOP ICHG NB mirror
-XARRAY  BANKTOP REPTOP 0 0 0 0 0 0 0 0 HIGH 0 0 0 0 0 0 array
+XARRAY  BANKTOP REPTOP 0 0 0 0 0 0 0 0 R6 R5 R4 R3 R2 R1 R0 array
 RREXT   REXT 0 10k
+
+VR6 R6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+VR5 R5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+VR4 R4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VR3 R3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VR2 R2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VR1 R1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VR0 R0 0 {vdd*(code-2*floor(code/2))}
 
 * ---------------------------------------------------------------- oscillator
 * Both comparators and the core run as in the top cell. XCMP is the device
 * under test, on its own supply for its current.
 XCMP  VDDC 0 ON C1 VTH TRIP1 PB comp
 XCMP2 VDD  0 ON C2 VTH TRIP2 PB comp
-XCORE VDD  0 RUN RUNB ICHG C1 C2 TRIP1 TRIP2 CLK core
+XCORE VDD  0 RUN RUNB ICHG C1 C2 TRIP1 TRIP2 CLK core side={side}
 CCLK  CLK  0 50f
 
 * ---------------------------------------------------------------- static trip

@@ -14,6 +14,12 @@ eight units in parallel, and the caps branch holds two units in series, so k is
 followed by an NMOS common-source stage, with a 2.9 pF MIM Miller capacitor and
 a 15 kohm nulling resistor.
 
+The bias is a constant-gm cell with a 1:4 NMOS density ratio and a
+res_high_po resistor, and its PB and NB lines set 2.5 uA units in the OTA,
+the comparators, the StrongARM and the mirror. Its PB diode is three units
+wide, with the rest of that branch scaled to match, so the unit current is
+that of a one-unit diode while PB settles twice as fast (section 2.13).
+
 At enable the gate line is precharged by four diode-connected units that sink
 7.5 uA each from NB units, for 0.45 us at tt and 0.37 us at ss. For about half
 that time the OTA holds its second-stage input at a replica of its operating
@@ -94,6 +100,174 @@ both measures the capacitor starts close to its final charge.
     the drop tracks neither VDD nor the devices' Vt. A cascode bias from a
     replica of the degenerated source would track both.
 
+2.10 Bias settling with the macro's gate load
+    In the top cell PB drives 34 unit gates outside the bias, six in the
+    OTA (tail, second stage and preset), twelve in each comparator tail and
+    four in the StrongARM preamplifier tail. NB drives 13, the mirror's
+    cascode bias and its precharge sinks. ptat has its own bias and loads
+    neither line. With the bias's own gates and 30 fF of wire, PB carries
+    0.81 pF and NB 0.27 pF at tt, 27 C. The PB diode's gm of 17.6 uS and the
+    NB diode's 22.6 uS would settle the two nodes alone with 46 and 12 ns,
+    and the loop's positive feedback stretches this. An AC run of PB's
+    impedance on a copy of the bias bench gives a loop time constant of
+    138 ns at tt, 141 ns at ss, -40 C and 158 ns at ss, 85 C. From ON the
+    start-up pulls PB well below its operating point, the unit current
+    peaks at 3.7 to 14 times its final value for about 30 ns, and the rest
+    is the loop's relaxation. The step from 10% to 1% alone takes 2.3 time
+    constants, 0.32 us, so 1% within the 0.5 us budget needs a time constant
+    under about 0.1 us whatever the kick. A start-up device 5 to 19 times
+    weaker (XMST W = 0.42 um, L = 1 to 4 um) cut the peak to as little as
+    2.0 times and did not shorten the slowest 1% time (0.84 to 0.86 us,
+    against 0.84 us).
+
+    The bias bench (benches/blocks/bias.sp) loads the bias with kit devices
+    of those sizes. The preset units and the precharge sinks have their
+    drain at their source, as outside the precharge window, and the
+    StrongARM tail has its source at VDD, as in trim mode, which gives the
+    largest gate load. One PB and one NB unit serve as probes. The bench
+    prints when each probe's current last enters 10% and 1% of its final
+    value, after ON and after a 5 us supply ramp with ON tied to the supply
+    reaches 90%. make bias-sweep runs it at the 27 cases of the other
+    sweeps. On the first cut's bias it gave PB and NB within 10% 0.35 to
+    0.49 us and within 1% 0.60 to 0.84 us after ON, and within 1% 0.32 to
+    0.51 us after the ramp. The 0.56 and 0.58 us first noted for 10%
+    assumed 36 unit loads on NB as well. The attempts below aim at 1% within
+    0.5 us in every case, after ON and after the ramp, with the unit current
+    unchanged.
+
+2.11 NMOS ratio of 16 (bias attempt 1)
+    XMN2 went from 4 to 16 units and the resistor from 37 to 62 kohm
+    (l = 269.1 um), which keeps 2.471 uA at tt, 1.8 V, 27 C and lowers the
+    loop gain. The time constant fell to 100 ns at tt, and PB and NB came
+    within 1% 0.50 to 0.67 us after ON in six cases of the sweep, among them
+    the first cut's slowest (ss at 1.8 and 1.98 V, 85 C). The unit current
+    moved by -3.7% (ff, 1.98 V, 85 C) to +5.7% (ss, 1.62 V, -40 C), and
+    every block's current with it. It was not kept.
+
+2.12 PB diode of two units (bias attempt 2)
+    XMP2 became two units, XMN2 eight units and the resistor two of 37 kohm
+    in parallel. Every device of the PB branch then runs at the first cut's
+    current density at twice the current, and the loop's operating point
+    is the same. The start-up's three pull-up devices were also reordered,
+    so that only the one at the sense end is switched by onb. With all
+    three switched, their gates pulled sense 0.2 to 0.4 V below VSS at ON
+    and the kick came about 40 ns late. The reorder alone moved the first
+    cut's slowest 1% time from 0.84 to 0.80 us. The time constant fell to
+    84 ns at tt. Over the 27 cases PB and NB came within 1% 0.36 to 0.51 us
+    after ON, 6 ns over the budget at ss, 1.8 V, 85 C, and 0.27 to 0.43 us
+    after the ramp. The bias drew 2.5 uA more. It was not kept.
+
+2.13 PB diode of three units (bias attempt 3, kept)
+    As section 2.12, with three diode units, twelve XMN2 units and three
+    resistors in parallel. PB is pulled to VDD while off by one switch for
+    each diode unit. The switch leaks into PB when hot, and with a single
+    switch for three units the unit current rose by 0.64% at ff, 1.98 V,
+    85 C, which would take about 6 mV of the cascodes' 28 mV margin of
+    section 2.9. The time constant is 68 ns at tt, 69 ns at ss, -40 C and 78 ns at
+    ss, 85 C. make bias-sweep gives PB and NB within 10% 0.16 to 0.24 us and
+    within 1% 0.29 to 0.42 us after ON, and within 1% 0.25 to 0.40 us after
+    the ramp (block sweeps, section 9). The unit currents equal the first
+    cut's within 0.001% in every case. The bias draws 10.4 uA at tt, 1.8 V,
+    27 C instead of 5.4 uA (6.9 to 14.8 uA over the cases), so the macro's
+    supply current rises by about 5 uA.
+
+    With this bias, ``signoff sim signoff/comrel.toml ota --corner tt,ss,ff
+    -j 1 --schematic`` gives the first cut's figures (phase margin 61.87 to
+    83.83 deg, tail margin 0.166 V at ss), and ``signoff sim
+    signoff/comrel.toml mirror --samples 0`` with ``--at`` gives 41.3 mV for
+    the bank, REXT and replica sources at ss, -40 C, 1.62 V and 27.8 mV for
+    the cascodes at ff, 85 C, 1.62 V. The current loop alone (bias, OTA,
+    mirror and array in run mode at code 64, a transient without the
+    comparators' load) settles to 1% of its branch current 0.70 us after ON
+    at ss, against 0.77 us with the first cut's bias. The whole macro was
+    not run with it. It is kept.
+
+2.14 Tail headroom at ss, -40 C
+    The OTA tail's margin above saturation is what the supply leaves after
+    VREF, the pair's Vsg and the tail's own Vdsat. The terms below come from
+    ``signoff sim signoff/comrel.toml ota --corner ss -j 1 --schematic`` and
+    a copy of its deck that prints the tail's and the pair's operating
+    point, at ss, 1.62 V, -40 C with the kit's high and low resistor files.
+
+    ======================  ==============  ==============
+    Term                    High resistors  Low resistors
+    ======================  ==============  ==============
+    VDD                     1.620 V         1.620 V
+    VREF at the pair        0.593 V         0.593 V
+    pair Vsg                0.683 V         0.706 V
+    tail Vdsat              0.179 V         0.218 V
+    tail margin             0.166 V         0.103 V
+    tail current            1.63 uA         2.51 uA
+    ======================  ==============  ==============
+
+    VREF is 0.600 V through the bench's 500 ohm into its 40 kohm stand-in
+    for the divider. The pair is in weak inversion (gm/Id of 19/V), and its
+    Vsg is its threshold, 0.690 V for pfet_01v8_lvt at L = 1 um at that
+    corner. The tail's Vdsat is the overdrive of every PB unit at that
+    current and moves only with the bias line. The pair must therefore give
+    35 mV at ss and 97 mV with low resistors. Its Vsg falls by about as
+    much at ff, 85 C, where it is 0.34 V, and the pair's own margin there
+    (0.187 V) falls with it. The tail margin with low resistors and the pair
+    margin at ff summed to 0.29 to 0.31 V for every pair geometry tried.
+
+    The attempts ran benches/ota.sp on copies of ota.spice with the model
+    headers of make crossings, at tt, ss and ff, at ss, 1.62 V, 27 C and at
+    the three other crossings, on the schematic array as ``--schematic``
+    does. The phase margin at ff was also taken with the extracted array,
+    and the gain margin from the same loop gain. The settling of the
+    current loop alone was taken as in section 2.13. None of the attempts
+    changed the OTA's current.
+
+2.15 Shorter input pair (OTA attempt 1)
+    The pair went to W = 16 um, L = 0.5 um. pfet_01v8_lvt's threshold is
+    25 mV lower at L = 0.5 um than at 1 um, and the pair's Vsg fell by
+    117 mV. The tail kept 0.280 V at ss, -40 C, 0.358 V at ss, 27 C and
+    0.219 V with low resistors. The pair's output conductance rose 3.4 times
+    at ss and 6 times at ff, so the lowest loop gain fell from 76.5 to
+    64.0 dB and the largest offset rose from 0.092 to 0.410 mV (ff). It was
+    not kept.
+
+2.16 Wider input pair (OTA attempt 2)
+    The pair went to W = 64 um in four fingers at L = 1 um. It went deeper
+    into weak inversion, its Vsg fell by 104 mV, and the tail kept 0.270,
+    0.348 and 0.209 V. At ff its gm rose by 31% (21.9 to 28.7 uS) and the
+    crossing from 2.08 to 2.53 MHz, so the phase margin at ff fell from 61.9
+    to 57.6 deg, and from 58.3 to 53.6 deg with the extracted array, under
+    the 55 deg limit. The lowest loop gain fell to 71.4 dB. It was not kept.
+
+2.17 Large pair and a larger nulling resistor (OTA attempt 3)
+    The pair went to W = 200 um in ten fingers at L = 2.5 um, long enough to
+    hold the loop gain at the first cut's, and Rz went from 15 to
+    30 kohm (l = 128 um) to win back the phase margin. The tail kept 0.266,
+    0.349 and 0.206 V, the phase margin was 63.6 to 94.4 deg on the three
+    corners (59.2 deg at ff with the extracted array), the lowest loop gain
+    76.6 dB and the largest offset 0.096 mV. The zero then sits below the
+    crossing, which rises up to 1.8 times, and the lowest gain margin fell
+    from 27.3 to 10.3 dB (ff, trim mode, code 0). The pair puts about 1 pF
+    of gate on each input and on the tail, and the current loop alone
+    settled to 1% 1.67 us after ON at ss, against 0.70 us and against the
+    1.5 us that the start-up budget gives the gate line (architecture,
+    section 5.8). It was not kept.
+
+The figures of the first cut and of the three OTA attempts are given below,
+on the schematic array unless the row says otherwise. The lowest and largest
+figures are taken over tt, ss and ff, codes 0 and 127 and both modes.
+
+==========================================  =========  =========  =========  =========
+Figure                                      First cut  2.15       2.16       2.17
+==========================================  =========  =========  =========  =========
+tail margin, ss, -40 C (V)                  0.166      0.280      0.270      0.266
+tail margin, ss, 27 C (V)                   0.228      0.358      0.348      0.349
+tail margin, low resistors (V)              0.103      0.219      0.209      0.206
+pair margin at ff (V)                       0.187      0.074      0.105      0.105
+phase margin, lowest (deg)                  61.9       62.1       57.6       63.6
+phase margin at ff, extracted array (deg)   58.3       58.3       53.6       59.2
+gain margin, lowest (dB)                    27.3       25.4       23.8       10.3
+loop gain, lowest (dB)                      76.5       64.0       71.4       76.6
+offset, largest (mV)                        0.092      0.410      0.174      0.096
+current loop within 1% after ON, ss (us)    0.70       0.68       0.78       1.67
+==========================================  =========  =========  =========  =========
+
 3 Open items
 ------------
 
@@ -106,12 +280,13 @@ The following items are known and not yet fixed.
     centring absorbs the tt value, but the corner spread enters the frequency
     budget.
 
-3.2 Bias settling with the full gate load
-    With 36 unit loads on each of PB and NB, PB comes within 7 mV of its
-    final value (about 10% of the unit current) 0.56 us after ON at tt and
-    0.58 us at ss. It comes within 0.7 mV after 1.0 us. This misses the
-    0.5 us start-up budget by the stricter reading.
-
-3.3 Tail headroom at ss, -40 C
-    The tail's Vds - Vdsat is 0.17 V at ss, -40 C, 1.62 V and 0.23 V at ss,
-    27 C, below the 0.2 to 0.3 V expected in the architecture (section 3).
+3.2 Tail headroom at ss, -40 C
+    The OTA tail keeps 0.166 V above saturation at ss, -40 C, 1.62 V,
+    0.228 V at ss, 27 C and 0.103 V with ss transistors and low resistors at
+    -40 C, 1.62 V (make crossings), against the 0.2 to 0.3 V of design review
+    finding DR-3. The three attempts of sections 2.15 to 2.17 reached 0.27
+    and 0.21 V, and each lost loop gain, phase margin with the extracted
+    array, or gain margin and start-up time, so none was kept. The tail's
+    Vdsat could only fall with a gate bias of its own below PB's overdrive,
+    which takes about one more unit of current in an OTA already at its
+    10 uA budget. That was not tried.

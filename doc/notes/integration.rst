@@ -75,10 +75,99 @@ bringing the blocks together, and each note gives the cause and the fix.
 2.9 Trim on a rail at two crossings
     With ss transistors and the kit's low resistor corner the trim at 27 C and
     1.8 V ended at code 0, and with ff transistors and the high resistor
-    corner at code 127 (make crossings). The crossings that keep transistors
-    and passives together ended at codes 103 (ss) and 20 (ff), so the
-    transistor corner moves the code by more than the margin left at each end
-    of the bank. The cause of that movement was not found in this step, and
-    nothing was changed. The frequency stayed within 3.90 to 4.01 MHz in both
-    cases, but TRIM_FAIL would be raised, so the case is listed as unmet in
-    the pending list.
+    corner at code 127 (make crossings). The transistor corners also set the
+    poly CD (sw_polycd, +5.5 nm at ss and -5.5 nm at ff), which widens or
+    narrows every 0.35 um res_high_po unit of the bank. With typical
+    resistors this alone moves the bank by -3.2% at ss and +3.5% at ff, and
+    the two crossings add it to the opposite sheet corner. The bank was
+    measured at codes 0 and 127 from operating points of the array alone (its
+    schematic) at 27 C and 1.8 V with the model files of each case, in the
+    same way as the trim bench measures the bank at the code found. The table
+    below gives the first bank, with its ratio to tt, which is the same at
+    both codes within 0.01%.
+
+    ================  ===========  =========  ===========  ===========  =====
+    Case              Transistors  Resistors  Code 0       Code 127     Ratio
+                                              (kohm)       (kohm)
+    ================  ===========  =========  ===========  ===========  =====
+    tt                tt           typical    12.112       8.5812       1.000
+    ss_cold_low       ss           high       13.342       9.4521       1.102
+    ff_hot_low        ff           low        10.685       7.5701       0.882
+    ss_passives_low   ss           low        9.9940       7.0808       0.825
+    ff_passives_high  ff           high       14.265       10.106       1.178
+    ================  ===========  =========  ===========  ===========  =====
+
+    The first bank met REXT only for ratios from 0.826 (code 0) to 1.165
+    (code 127), so neither crossing could be trimmed. The search clears a
+    bit when the bank is below REXT. It therefore ends at code 0 unless the
+    bank at code 1 is still above REXT, and at code 127 unless the bank at
+    code 127 is below it. At the low end the bank at code 0 must stay one LSB
+    and the offsets of the bank error budget (0.45% without quantization)
+    above REXT, and at the high end the bank at code 127 must stay the
+    offsets below it. Over ratios of 0.825 to 1.178 this needs G(127)/G(0) of
+    at least 1.445, which is an LSB of 0.35% at code 0, so the LSB and the
+    reach cannot both be held tighter.
+
+    R0 is now 22 strings of 5 units in place of 29 strings of 6, and the
+    unit is 52.94 um long in place of 57.63 um. R0/R1 rises from 0.207 to
+    0.228, and every branch is still built of the one unit. The same runs on
+    the new schematic give the figures below.
+
+    ================  ===========  ===========  ==============
+    Case              Code 0       Code 127     Bank against
+                      (kohm)       (kohm)       REXT at the end
+    ================  ===========  ===========  ==============
+    tt                12.240       8.4300
+    ss_cold_low       13.483       9.2855
+    ff_hot_low        10.797       7.4369
+    ss_passives_low   10.100       6.9565       +1.00% at code 0
+    ff_passives_high  14.415       9.9273       -0.73% at code 127
+    ================  ===========  ===========  ==============
+
+    The bank now meets REXT for ratios from 0.817 to 1.186 of tt, with
+    G(127)/G(0) = 1.452, and gives 9.970 kohm at code 64 at tt. The largest
+    step is 0.357% at code 0 and the smallest 0.246% at code 127, at ss and
+    at ff (make match-steps). The array holds 536 active units in place of
+    664 and covers 42,507 um2 in place of 48,411 um2. The checks run on the
+    new array are listed below: the array's own sign-off (signoff run
+    signoff/comrel_array.toml), the trim bench at tt with the extracted array
+    (signoff sim signoff/comrel.toml trim --corner tt), and one trim of the
+    whole macro at each of the two crossings that ended on a rail.
+
+    ============================  ==========================================
+    Run                           Result
+    ============================  ==========================================
+    comrel_array sign-off         SIGNOFF PASS, replica_match 0.275% at 3
+                                  sigma of 40 (first bank 0.238%), drawn
+                                  bank equal to the schematic at codes 0,
+                                  64 and 127
+    trim bench at tt              code 62 from both entries, bank
+                                  10.027 kohm, trim_error 0.269%
+    trim at ss_passives_low       code 2, TRIM_FAIL low, bank 10.028 kohm
+                                  (+0.28%)
+    trim at ff_passives_high      code 123, TRIM_FAIL low, bank
+                                  10.026 kohm (+0.26%)
+    ============================  ==========================================
+
+    The two trims at the crossings ran on the schematics with the controller
+    co-simulated, entered from EN low at 27 C and 1.8 V with the model files
+    of the crossing, as the first step of the freq bench in make crossings.
+    The bank at the code found was taken from the array alone at 27 C and
+    1.8 V with the same model files. make crossings was not run again in
+    full, so its other figures in the block sweeps record come from the first
+    bank, and the trim and freq benches at ss and ff were not run again.
+
+2.10 Period noise from trapezoidal integration
+    With ff transistors at 1.98 V and 85 C the period moved by up to 1% from
+    cycle to cycle, while VTH at each crossing, the gate line and ptat's
+    nodes held within 0.01 mV. At code 127 the mean of 12 cycles read
+    5.98 MHz. The same run with a 0.5 ns maximum step, with reltol = 1e-4 or
+    with Gear integration gave a steady 5.935 to 5.938 MHz (sigma 0.01 to
+    0.08% a cycle), while trtol = 1 did not help (runs by hand, 4.5 us each).
+    The trapezoidal default rang on the comparator's fast edges, which read
+    0.7% high at 1.98 V only and inflated the supply figure at ff. Every
+    simulation now uses Gear integration (the [spice] options of the
+    sign-off configuration, and the sweeps' header). The Gear run took 122 s
+    against 93 s for the trapezoidal run with trtol = 1. The frequency
+    benches now run to 5.5 us in place of 9 us, since ptat settles sooner
+    (threshold design notes, section 2.6).

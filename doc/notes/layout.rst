@@ -6,10 +6,10 @@ Bank and replica layout, design notes
 ========
 
 The bank and the replica are drawn as one common-centroid block of
-res_high_po units (w 0.35 um, l 57.63 um), placed by ``layout/array.tcl``
-from the kit's Magic device generators. The units stand in three rows of 226
-columns at a pitch of 0.83 um, and the rows are 80.85 um apart. A ring of
-dummies surrounds the 664 active units: the end columns of every row, and a
+res_high_po units (w 0.35 um, l 52.94 um), placed by ``layout/array.tcl``
+from the kit's Magic device generators. The units stand in three rows of 184
+columns at a pitch of 0.83 um. A ring of
+dummies surrounds the 536 active units: the end columns of every row, and a
 row of short units (l 2 um, same width and pitch) above and below the array.
 Every dummy has both ends on VSS, so LVS drops it.
 
@@ -20,7 +20,9 @@ right half is the mirror image. Each entry of a table places one bank string
 and one replica string side by side, bank first and replica first in turn. A
 string that must be split (bits 4 to 0, and one string each of R0 and bit 5)
 is drawn as two halves, the second on the image of the first, joined by a mid
-node. Every branch of each side therefore has its centroid at the array's
+node. R0 is 22 strings of 5 units and every other branch keeps its unit count,
+so that the bank reaches REXT over the crossings of poly CD with the resistor
+corners (the integration notes, section 2.9). Every branch of each side therefore has its centroid at the array's
 centre, in both axes. The rows hold the following.
 
 .. list-table::
@@ -30,15 +32,15 @@ centre, in both axes. The rows hold the following.
      - Columns
      - Contents
    * - top
-     - 2 dummies, 222 units, 2 dummies
+     - dummies at both ends, 180 units
      - image of the bottom row, turned through 180 degrees
    * - centre
-     - 3 dummies, 220 units, 3 dummies
-     - halves of bits 0, 1, 3 and 5, each beside its mirror image
+     - dummies at both ends, 176 units
+     - halves of bits 0, 2, 4 and 5, each beside its mirror image
    * - bottom
-     - 2 dummies, 222 units, 2 dummies
-     - halves of bits 2 and 4 and of one R0 string, two bit 6 entries, one
-       bit 5 entry, 14 R0 entries
+     - dummies at both ends, 180 units
+     - halves of bits 1 and 3, two bit 6 entries, one bit 5 entry, 11 R0
+       entries
 
 Neighbouring units of a string are joined by metal1 at their heads. Every
 other node has a metal2 track in the band of each row end that it reaches,
@@ -86,9 +88,9 @@ loads of the two tops were removed, because the extraction replaces them.
 =========
 
 The figures below are from ``signoff run signoff/comrel_array.toml`` on the
-extracted array (capacitance only), which ended SIGNOFF PASS in 65 s on two
-cores. The bank rows hold the nominal bank at tt to the schematic's value
-within 0.1%.
+extracted array (capacitance only), run by hand on the array with 22 R0
+strings, which ended SIGNOFF PASS. The bank rows hold the nominal bank at tt
+to the schematic's value within 0.1%.
 
 .. list-table::
    :header-rows: 1
@@ -103,34 +105,34 @@ within 0.1%.
      -
    * - replica_match, 3 sigma of 40
      - -0.7 to 0.7 %
-     - 0.238 %
-     - -0.222 %
+     - 0.275 %
+     -
    * - bank at code 0
-     - 12.100 to 12.124 kohm
-     - 12.112 kohm
-     - 12.112 kohm
+     - 12.2275 to 12.2519 kohm
+     - 12.240 kohm
+     - 12.240 kohm
    * - bank at code 64
-     - 10.022 to 10.042 kohm
-     - 10.032 kohm
-     - 10.032 kohm
+     - 9.9599 to 9.9798 kohm
+     - 9.970 kohm
+     - 9.970 kohm
    * - bank at code 127
-     - 8.5726 to 8.5898 kohm
-     - 8.5812 kohm
-     - 8.5812 kohm
+     - 8.4216 to 8.4384 kohm
+     - 8.430 kohm
+     - 8.430 kohm
    * - area
      - about 20,000 um2 (estimate)
-     - 48,411 um2 (188.0 x 257.5 um)
+     - 42,507 um2 (176.3 x 241.2 um)
      -
    * - wiring capacitance
      -
-     - 1,612 fF in all
+     - 1,349 fF in all
      -
 
-The block is 25% smaller than the single row of the first cut (64,918 um2)
-and 1.37 times as tall as it is wide. It is still 2.4 times the estimate,
-which cannot be met with this unit: the 664 active units alone cover
-34,274 um2 at their pitch. The rest is taken by the channels (72 track
-pitches), the dummy ring and the device row.
+The block is 35% smaller than the single row of the first cut (64,918 um2)
+and 1.37 times as tall as it is wide. It is still 2.1 times the estimate,
+which cannot be met with this unit: the active units alone cover most of it
+at their pitch. The rest is taken by the channels, the dummy ring and the
+device row.
 
 3 Failures and fixes
 ====================
@@ -199,6 +201,14 @@ A version of ``layout/plot.py`` drew the figure with matplotlib, and
 ``make layout`` stopped, because the interpreter that it runs for KLayout
 (``$PYTHON_EXE``) has no matplotlib. The plot now builds the figure as a
 layout of its own and renders it with KLayout alone.
+
+3.9 Via dropped off the grid
+----------------------------
+
+With the shorter unit some via centres fell off the 5 nm grid. The box then
+rounded to 0.255 um, and the kit's via procedure drew nothing while Magic
+still exited 0, so the upper VSS bar of the dummies floated and LVS failed.
+The via procedure now snaps its centre to the grid first.
 
 4 Planted fault
 ===============

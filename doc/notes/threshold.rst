@@ -8,9 +8,9 @@ Threshold divider and ptat, design failures
 The threshold is VTH = a VREF - Vc. The divider is 80 res_high_po units of
 2.85 um by 4.0 um, 23 of them below the tap, so a = 0.2875 is a unit count
 of one material. The ptat block is a weak-inversion beta multiplier (nfet_01v8
-pair of ratio 8, body at VSS) whose degeneration resistor is 73 of the same
-units, so I Rp = VT ln 8. Its sink, twice the reference device, pulls from a
-node ten units above the tap, which gives Vc = 2 I times the divider's
+pair of ratio 8, body at VSS) whose degeneration resistor is 37 of the same
+units, so I Rp = VT ln 8. Its sink, of the reference device's size, pulls
+from a node ten units above the tap, which gives Vc = I times the divider's
 resistance seen at the tap, a ratio of unit counts times VT ln 8. The figures
 of the block are in the ptat sweep of the block sweeps record (make
 ptat-sweep).
@@ -56,3 +56,101 @@ their figures from 6 us after enable. A start-up whose kick does not follow
 the supply is still to be designed, and the start-up budget of 0.5 us for
 ptat is listed as unmet. The figures are in the ptat sweep of the block
 sweeps record.
+
+2.3 Time constant of the loop
+-----------------------------
+
+Near its operating point NG is driven by XMN1's transconductance less the
+loop's own positive feedback, whose gain is about a third, and PG adds its delay
+to NG's gate. In the first cut NG sees 42 kohm at DC and its impedance falls
+by 3 dB at 170 kHz, so its time constant is 0.93 us. A 10 ns current pulse
+into NG decays with 0.80 us at tt, 27 C. Vc must come within 1% from about
+two thirds of its current even after an ideal kick, which takes 3.5 time
+constants, so the budget of 0.5 us needs about 0.14 us.
+
+With the pair in weak inversion the time constant is the gate capacitance
+over the current, and Vc's sigma squared goes as one over the gate area, so
+their product goes as one over the current. The sigma limit allows 2.5 times
+less gate area than the first cut and the supply limit twice the current,
+which gives 0.16 us at best with no margin left on either. The budget of
+0.5 us is therefore out of reach of this circuit within these limits, and the
+attempts below aim at 1.5 us at every corner and supply. Each was run on the
+ptat block bench at the 27 cases (tt, ss and ff, 1.62, 1.8 and 1.98 V, -40,
+27 and 85 C), and its sigma from 40 tt_mm samples at 1.8 V and 27 C (seeds 1
+to 40). Those of the first two attempts ran on a copy of the bench without
+its transient and with the devices in another order, so their draws differ
+from those of make ptat-sweep.
+
+2.4 Twice the current with the first start-up
+---------------------------------------------
+
+Rp was cut from 73 to 37 units, so the loop carries 3.2 uA a side. The pair
+and the sink went from L = 6 um to 3 um at W/L 20, the sink became one XMN1,
+the mirror went from L = 20 um to 10 um and the cascodes doubled in width.
+NG then sees 21 kohm and about 8 pF, and its time constant fell to 0.24 us.
+The start-up was the one of section 2.2. Vc came within 1% 1.21 to 3.56 us
+after RUN rose and overshot by up to 57% at ss, 1.98 V, -40 C, because the
+kick through PG still followed the supply. Vc at tt, 1.8 V, 27 C was
+26.35 mV, 1.2% under the first cut, and its ratio of drift to level rose by
+1.8%, so no width of the sink could hold both within 1%. The sigma was 1.56%.
+It was not kept.
+
+2.5 A kick into NG and PG through a two-way bridge
+--------------------------------------------------
+
+On the sizing of section 2.4, XMK drove NG from VDD and an NMOS bridge moved
+charge from PG into NG while a sense node was high. The sense node was pulled
+up by 0.1 of the mirror current, and by a follower while NG was below a trip
+level, and pulled down by 0.75 of XMN1's current. PG was no longer pulled to
+VDD while off. Vc came within 1% after 1.30 to 2.98 us and reached 99% of its
+value 5.38 to 11.89 us into the supply ramp. The bridge held PG at NG's
+level, which is below PG's operating point at 1.98 V, and Vc overshot by up
+to 19.3% (ff, 1.98 V, -40 C). At 1.62 V PG settles below NG, and only a sense
+ratio of 7.5 kept the bridge from holding the loop at PG = NG. The kick then
+ended at a low current, which gave the 2.98 us at ss, 1.62 V, -40 C. Vc and
+its drift were those of section 2.4, and the sigma was 1.27%. It was not
+kept.
+
+2.6 One-way bridge, kick ended at two thirds of the current
+-----------------------------------------------------------
+
+The pair and the sink are now W = 52.5 um, L = 3.5 um (W/L 15), which brought
+the ratio of drift to level back to the first cut's, and the sink is 0.5%
+wider than XMN1 to centre Vc. A native diode (nfet_03v3_nvt) in the bridge
+blocks the path from NG to PG. The sense node compares 0.1 of the mirror
+current with 0.2 of XMN1's, so once PG has settled the kick ends when XMN2
+carries less than twice XMN1's current, at two thirds of the final current
+at every corner. A weak bridge and a long XMK keep the overshoot after RUN
+under 3% at 1.98 V. While NG is low a PMOS holds sense at VDD, because an
+NMOS follower in its place left sense two thresholds under VDD on the supply
+ramp and the ramped copy did not start at ss, 1.62 V, -40 C. NG's time
+constant is 0.25 us at tt, 27 C and 0.27 us at ss, 1.62 V, -40 C.
+
+The figures of the first cut and of the three attempts are given below. The
+first cut's and this attempt's come from make ptat-sweep, the others from
+the runs of section 2.3.
+
+==============================  ============  ============  ============  ============
+Figure                          First cut     Section 2.4   Section 2.5   Section 2.6
+==============================  ============  ============  ============  ============
+Vc within 1% after RUN (us)     3.04 - 8.42   1.21 - 3.56   1.30 - 2.98   1.43 - 2.35
+overshoot after RUN (%)         158           57.4          19.3          2.15
+Vc at 99% on the ramp (us)      5.22 - 12.80  4.85 - 7.69   5.38 - 11.89  4.75 - 7.53
+overshoot on the ramp (%)       159           22.1          0.0           5.54
+Vc at tt, 1.8 V, 27 C (mV)      26.677        26.354        26.355        26.634
+Vc from -40 to 85 C (mV)        9.864         9.896         9.925         9.880
+Vc sigma, 40 samples (%)        0.943         1.56          1.27          1.454
+sink Vds at 85 C (VT)           6.46 - 6.48   6.46 - 6.50   6.46 - 6.50   6.44 - 6.49
+ptat supply current (uA)        2.46 - 4.78   4.69 - 9.01   5.01 - 9.60   5.07 - 9.69
+==============================  ============  ============  ============  ============
+
+Section 2.6 is kept. Vc at tt, 1.8 V, 27 C is 0.16% under the first cut and
+its change from -40 to 85 C 0.16% over it. The sink's current, and with it
+the load on VREF, is unchanged (3.3 uA). The sigma is within its 1.5% limit
+with little margin, and the same sizing gave 1.01% on the other 40 draws,
+so a 40-sample figure moves by about 0.2% with the draw. The start-up budget
+of 0.5 us is still not met. The slowest case is ss, 1.62 V, -40 C, where PG
+must fall below NG after the bridge has stopped. The bench's restart follows
+2 us with RUN low. With RUN low for 30 us, PG drifts nearer VDD, and Vc came
+within 1% after 2.06 us at tt, 1.8 V, 27 C and 2.77 us at ss, 1.62 V, -40 C,
+with no overshoot.

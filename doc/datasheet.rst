@@ -1,0 +1,227 @@
+==================================================
+COMREL trimmed 4 MHz relaxation oscillator
+==================================================
+
+1 Design
+========
+
+COMREL is a 4 MHz relaxation-oscillator hard macro for a SKY130
+microcontroller, supplied from 1.62 to 1.98 V and used from -40 to 85 C. Two
+MIM capacitors are charged in turn by a current I = k VREF / Rrep and each is
+compared with a threshold VTH = a VREF - Vc, so that
+
+    f = 1 / (2 (C Rrep (a - Vc/VREF) / k + td))
+
+where td is the delay of the comparator, latch and steering switch. Rrep is a
+replica of a 7-bit parallel res_high_po bank. The bank is trimmed once, at
+27 C, against one external 10.0 kohm resistor by a preamplified StrongARM
+comparator and a successive-approximation controller, and the replica takes
+the fused code, so the frequency rests on Rext, C, the unit ratios a and k,
+and Vc. Vc is a PTAT current from the ptat block sunk from the divider, about
+15% of VTH, and cancels the bank's positive temperature coefficient. The
+capacitor spread is not trimmed and is stated in section 7.
+
+The macro's blocks are listed in the table below.
+
+==========  ============================================================
+Block       Function
+==========  ============================================================
+bias        start-up and bias currents for the OTA and comparators
+ota         two-stage OTA that forces VREF across the bank or replica
+mirror      degenerated PMOS sources for bank, REXT, replica and caps
+array       bank and replica, interleaved, drawn and extracted
+divider     80 res_high_po units, tap at 23 (a = 0.2875)
+ptat        weak-inversion PTAT sink, Vc at the divider
+comp        two continuous-time comparators
+core        two MIM capacitors, steering, SR latch, clock buffer
+strongarm   preamplifier and StrongARM latch of the trim
+trim_ctrl   synthesized SAR controller on sky130_fd_sc_hd
+==========  ============================================================
+
+2 Pins and operating conditions
+===============================
+
+The macro has one supply domain, and its digital pins are 1.8 V CMOS. Its
+pins are given below.
+
+================  =============  =================================================
+Pin               Direction      Function
+================  =============  =================================================
+VDD, VSS          supply         1.62 to 1.98 V
+VREF              analog in      0.600 V reference, up to 20 uA
+REXT              analog in/out  external 10.0 kohm 0.1% resistor to VSS, at most 15 pF
+EN                in             oscillator enable, active high
+TRIM_CODE[6:0]    in             fused trim code for the replica
+CLK               out            4 MHz clock
+TRIM_CLK          in             clock of the search, 1 MHz at most
+TRIM_RST_N        in             controller reset, active low, weak pull-down
+TRIM_START        in             starts a search on its rising edge, weak pull-down
+TRIM_DONE         out            search finished
+TRIM_RESULT[6:0]  out            code found, for fusing
+TRIM_FAIL         out            the search ended at code 0 or 127
+================  =============  =================================================
+
+Each 10 ohm in series with REXT moves the trim by 0.1%, so the board must keep
+the REXT path below 5 ohm. The benches drive every pin through 100 ohm,
+VREF through 500 ohm and the supply through 0.5 ohm.
+
+3 Modes
+=======
+
+In run mode (EN high, TRIM_RST_N low) the OTA forces VREF across the replica,
+whose code comes from TRIM_CODE, and the capacitors are charged in turn. When
+a comparator trips, the SR latch toggles, the tripped capacitor is discharged
+and held, and the current is steered into the other. The bank and the REXT
+branch carry no current.
+
+In trim mode (TRIM_RST_N high, from TRIM_START until TRIM_DONE) the OTA forces
+VREF across the bank, and a 1:1 copy of the bank current flows into REXT. The
+oscillator is held in reset. The analog trim-mode line is the controller's
+busy flag AND TRIM_RST_N, so a low TRIM_RST_N forces run mode whatever the
+flops hold.
+
+With EN and TRIM_RST_N low the macro is disabled: the bias is off, the
+capacitors are shorted, the latch is reset and CLK is low.
+
+4 Trim procedure
+================
+
+The trim is made once, at 27 C, with the external resistor on REXT and EN
+low or high. The steps are:
+
+1. Take TRIM_RST_N high and run TRIM_CLK at 1 MHz or less.
+2. Raise TRIM_START for at least one TRIM_CLK cycle. It is synchronized by
+   two flops, and a later rising edge restarts the search.
+3. The controller holds code 64 for four cycles, so that the current loop
+   settles, then decides each bit from the MSB in two cycles (settle,
+   decide). The StrongARM is strobed at the falling TRIM_CLK edge of each
+   decide cycle. TRIM_DONE rises 20 TRIM_CLK cycles after the first edge that
+   sees TRIM_START high.
+4. Read TRIM_RESULT[6:0] and TRIM_FAIL. A result of 0 or 127 raises
+   TRIM_FAIL, because the bank may then not reach the external resistor.
+5. Fuse the result into TRIM_CODE[6:0] and take TRIM_RST_N low.
+
+The search of the tt corner is shown below. The bank current is V(REXT)
+over the external resistor, and it settles on VREF/Rext as the code is found.
+
+.. figure:: figures/trim_search.png
+
+   Trim search at tt, 27 C, 1.8 V (make datasheet-plots).
+
+5 Specification
+===============
+
+Every row of the specification is given below with its limit, the worst
+figure over its corners and samples, the margin to the nearest limit and
+where that figure was found. Source says whether a figure comes from the
+model, the schematic or the extracted array. The bank and replica array is
+simulated from its extracted layout in every bench that holds it, and every
+other block from its schematic. The supply current is the idd row, taken at
+1.8 V, 27 C and tt with the trim path idle. Rows that are not met are listed
+with their reasons in section 11.
+
+.. generated: run, by scripts/results.py from the run named above
+
+.. end run
+
+.. generated: specification, by scripts/results.py from the run named above
+
+.. end specification
+
+6 Model
+=======
+
+model/comrel_model.py computes f from the equation of section 1. The model
+bench trims the macro at 27 C and runs each block at the corner with the code
+found: a and Vc from the divider loaded by ptat, k, Rrep and the OTA offset
+from the current loop in run mode, td and the comparators' kick on VTH from
+the comparator loop of the delay sweep, C as the ramp node's charge over
+voltage from 0 to VTH, and the trim error from the bank at the code found. It
+then runs the whole macro with that code. The figures of each corner are
+given below, from the run named in section 5.
+
+.. generated: model, by scripts/results.py from the run named above
+
+.. end model
+
+7 Frequency
+===========
+
+The frequency after a trim at 27 C is shown below against temperature at the
+three corners and against supply at tt. Each MIM is redrawn to its typical
+capacitance at the corner, as in the freq bench, because the specification
+holds the capacitor typical. These runs use the array's schematic.
+
+.. figure:: figures/freq_temperature.png
+
+   Frequency after trim against temperature (make datasheet-plots).
+
+.. figure:: figures/freq_supply.png
+
+   Frequency after trim against supply at tt, 27 C (make datasheet-plots).
+
+In the run that made these plots the frequency stayed within 3.957 to
+4.021 MHz over the three corners and -40 to 85 C, and at tt it moved by
+0.18% from 1.62 to 1.98 V. The codes found were 62 (tt), 97 (ss) and 22
+(ff).
+
+The capacitor spread is not trimmed. The model's frequency at tt over the
+kit's MIM capacitor corners is given below.
+
+.. generated: mim, by scripts/results.py from the run named above
+
+.. end mim
+
+8 Jitter
+========
+
+The period jitter is an estimate from .noise at the operating point, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. Each term is the rms voltage noise at the crossing over the ramp's
+slope. The comparator term is its input-referred noise shaped by its own
+response, the kT/C term is the noise left on the capacitor when its reset
+switch opens, the source term is the charging current's noise integrated
+over one ramp, and the VTH term is the noise of the divider and ptat through
+the comparator's response. Noise below 1 kHz is left out as wander. A period
+holds two independent half periods. The divider's poly resistors are shown to
+make noise by their own contribution. The terms of each corner are given
+below.
+
+.. generated: jitter, by scripts/results.py from the run named above
+
+.. end jitter
+
+9 Yield
+=======
+
+The yield is taken from 200 model dies at 27 C with the capacitors at their
+typical global value and a fixed seed. Each die draws every term from its
+sigma in the 40-sample mismatch runs of ``make mismatch``, whose results are
+committed in model/mismatch.csv with the date of their run, and a
+quantization error uniform over one bank step at the code found. The two
+comparators and the two capacitors are drawn apart. The OTA's offset moves
+the bank and the replica alike, because one input pair serves both modes, so
+it leaves the frequency after trim unchanged. Each term's share of the
+frequency sigma is given below.
+
+.. generated: yield, by scripts/results.py from the run named above
+
+.. end yield
+
+10 Layout
+=========
+
+The bank and the replica are drawn as one interleaved common-centroid array
+with a ring of dummies by layout/array.tcl from the kit's device generators.
+Its extraction replaces the schematic in every bench that holds it. Every
+other block is simulated from its schematic with estimated wire loads.
+
+.. figure:: figures/array_layout.png
+
+   Bank and replica array (make layout).
+
+11 Open items
+=============
+
+The rows and block budgets that are not met are listed in signoff/pending
+with their best figures and reasons, and CI prints that list.

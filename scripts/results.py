@@ -11,6 +11,7 @@ logs included."""
 import datetime
 import json
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -72,8 +73,9 @@ def table(report, path):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     notes = report["checks"]["spec"]["notes"]
     stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    lines = [f"Run: `signoff run signoff/comrel.toml` in the CI run on a clean clone, verdict "
-             f"SIGNOFF {report['verdict']}, {stamp:%Y-%m-%d %H:%M} UTC. The bank and replica "
+    lines = [f"Run: `signoff run signoff/comrel.toml` in the CI run on a clean clone of commit "
+             f"{commit_of(path)}, verdict SIGNOFF {report['verdict']}, {stamp:%Y-%m-%d %H:%M} UTC. "
+             "The bank and replica "
              "array is simulated from its extracted layout in every bench that holds it, and "
              "every other block from its schematic.",
              "",
@@ -103,10 +105,19 @@ CORNERS = ("tt", "ss", "ff")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
 
 
+def commit_of(path):
+    """The commit of the clone that holds the report."""
+    result = subprocess.run(["git", "-C", str(path.parent), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"no git commit for {path}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
 def run_name(report, path):
     stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    return (f"``signoff run signoff/comrel.toml`` in the CI run on a clean clone of "
-            f"{stamp:%Y-%m-%d %H:%M} UTC (verdict SIGNOFF {report['verdict']})")
+    return (f"``signoff run signoff/comrel.toml`` in the CI run on a clean clone of commit "
+            f"{commit_of(path)}, {stamp:%Y-%m-%d %H:%M} UTC (verdict SIGNOFF {report['verdict']})")
 
 
 def rst_table(header, body):

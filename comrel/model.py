@@ -30,6 +30,7 @@ RAMP_POINTS = 5
 
 LOOP_DECK = "benches/model/loop.sp"
 NOISE_DECK = "benches/model/comp_noise.sp"
+NOISE_DECK_POINTS = "set points = ( 0 0.0375 0.075 0.1125 0.15 )"
 DELAY_DECK = "benches/blocks/comp_td.sp"
 MISMATCH_FILE = simulate.ROOT / "model" / "mismatch.csv"
 
@@ -111,12 +112,16 @@ def loop_run(code):
         contributions=folder / "threshold_contributions.txt")
 
 
-def noise_run(vth, side):
+def ramp_run(name, vth, side, header=None):
+    """The comparator and ramp-node deck, its C(v) points spread from 0 to VTH."""
     points = " ".join(f"{vth * step / (RAMP_POINTS - 1):.6g}" for step in range(RAMP_POINTS))
-    log, folder = run_block("model_noise", NOISE_DECK, {"vth": f"{vth:.6g}", "side": side},
-                            replace_points=("set points = ( 0 0.0375 0.075 0.1125 0.15 )",
-                                            f"set points = ( {points} )"),
-                            tables=["comparator_noise.txt"])
+    return run_block(name, NOISE_DECK, {"vth": f"{vth:.6g}", "side": side},
+                     replace_points=(NOISE_DECK_POINTS, f"set points = ( {points} )"),
+                     header=header, tables=["comparator_noise.txt"])
+
+
+def noise_run(vth, side):
+    log, folder = ramp_run("model_noise", vth, side)
     return dict(ktc=value(log, "ktc_v"), ramp_v=values(log, "ramp_v"),
                 ramp_c=values(log, "ramp_c"),
                 comparator=read_columns(folder / "comparator_noise.txt", 4))
@@ -151,11 +156,7 @@ def capacitor_header(level):
 
 
 def capacitance_run(vth, side, level):
-    points = " ".join(f"{vth * step / (RAMP_POINTS - 1):.6g}" for step in range(RAMP_POINTS))
-    log, _ = run_block(f"model_cap_{level}", NOISE_DECK, {"vth": f"{vth:.6g}", "side": side},
-                       replace_points=("set points = ( 0 0.0375 0.075 0.1125 0.15 )",
-                                       f"set points = ( {points} )"),
-                       header=capacitor_header(level), tables=["comparator_noise.txt"])
+    log, _ = ramp_run(f"model_cap_{level}", vth, side, header=capacitor_header(level))
     return model.ramp_capacitance(values(log, "ramp_v"), values(log, "ramp_c"))
 
 

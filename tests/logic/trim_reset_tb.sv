@@ -112,6 +112,15 @@ module trim_reset_tb;
     start = 1'b0;
   endtask
 
+  task automatic release_and_search(input string name);
+    case_name = name;
+    @(negedge clk);
+    rst_n = 1'b1;
+    #1;
+    check_known();
+    search_known(24);
+  endtask
+
   // ------------------------------------------------------------------ stimulus
   initial begin
     rst_n = 1'b0;
@@ -159,13 +168,7 @@ module trim_reset_tb;
     start = 1'b0;
     en    = 1'b0;
 
-    // release and a search
-    case_name = "search after reset";
-    @(negedge clk);
-    rst_n = 1'b1;
-    #1;
-    check_known();
-    search_known(24);
+    release_and_search("search after reset");
 
     // reset in a search, taken while every flop is forced to 1
     case_name = "forced flops, reset in search";
@@ -190,12 +193,7 @@ module trim_reset_tb;
     check_reset_values();
 
     // release with en high
-    case_name = "search after a second reset";
-    @(negedge clk);
-    rst_n = 1'b1;
-    #1;
-    check_known();
-    search_known(24);
+    release_and_search("search after a second reset");
 
     #1;
     $display("failures = %0d", failures + monitor.failures);

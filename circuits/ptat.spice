@@ -8,29 +8,26 @@
 XEIP enb RUN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEIN enb RUN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pmos mirror, 3.2 uA a side
-XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ 200 um2, its ratio error reaches the sink 1.5 times
-XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* pmos mirror, 4 uA a side
+XMP1 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMP2 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=10 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* cascodes, lvt, gates on NG
-* XMN1 and XMN2 then sit at about 0.12 V of Vds whatever VDD is, to avoid
-* the supply reaching I Rp through the DIBL of XMN2.
-XMC1 NG NG D1 VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64  $ lvt and W/L 160, leaves XMN1 about 5 VT
-XMC2 PG NG D2 VSS sky130_fd_pr__nfet_01v8_lvt W=640 L=0.5 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12  $ 8 x XMC1, as the pair
+* cascodes, native, gates on NG
+* XMN1 then sits near the sink's 0.4 V of Vds, so their ratio does not move
+* with temperature through the weak-inversion Vds term.
+XMC1 NG NG D1 VSS sky130_fd_pr__nfet_03v3_nvt W=20 L=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMC2 PG NG D2 VSS sky130_fd_pr__nfet_03v3_nvt W=100 L=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 
-* nmos pair, K = 8, body at VSS so that I Rp = VT ln K
-XMN1  D1 NG VSS VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9  $ W/L 15 holds Vc's slope, 184 um2 holds its sigma
-XMN2A D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
-XMN2B D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
-XMN2C D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
-XMN2D D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
-XMN2E D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
-XMN2F D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
-XMN2G D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
-XMN2H D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=52.5 L=3.5 nf=5 ad=15.225 as=15.225 pd=107.9 ps=107.9
+* nmos pair, K = 5, body at VSS so that I Rp = VT ln K
+XMN1  D1 NG VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=2.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+XMN2A D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=120 L=2.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+XMN2B D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=120 L=2.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+XMN2C D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=120 L=2.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+XMN2D D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=120 L=2.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
+XMN2E D2 NG SRC VSS sky130_fd_pr__nfet_01v8 W=120 L=2.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
 
-* Rp, 37 divider units in series (22.2 kohm)
-* Vc is then VT ln 8 times a ratio of unit counts. Typed out by
+* Rp, 22 divider units in series (13.2 kohm)
+* Vc is then VT ln 5 times a ratio of unit counts. Typed out by
 * scripts/gen_divider.py.
 XRP1  p1   VSS  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP2  p2   p1   VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
@@ -53,25 +50,10 @@ XRP18 p18  p17  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP19 p19  p18  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP20 p20  p19  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 XRP21 p21  p20  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP22 p22  p21  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP23 p23  p22  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP24 p24  p23  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP25 p25  p24  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP26 p26  p25  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP27 p27  p26  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP28 p28  p27  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP29 p29  p28  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP30 p30  p29  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP31 p31  p30  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP32 p32  p31  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP33 p33  p32  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP34 p34  p33  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP35 p35  p34  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP36 p36  p35  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
-XRP37 SRC  p36  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
+XRP22 SRC  p21  VSS sky130_fd_pr__res_high_po W=2.85 L=4.0
 
-* sink, one XMN1, 3.3 uA out of the divider
-XMS SINK NG VSS VSS sky130_fd_pr__nfet_01v8 W=52.75 L=3.5 nf=5 ad=15.2975 as=15.2975 pd=108.4 ps=108.4  $ length of XMN1, which sets its Vt, and 0.5% wider to centre Vc
+* sink, one XMN1 at the tap
+XMS SINK NG VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=2.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
 
 * start-up
 * While NG is low, zlow is high and XMW holds sense at VDD. XMK then drives NG
@@ -90,8 +72,8 @@ XMZN  zlow  NG  VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=4
 XMZIP zb    zlow VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
 XMZIN zb    zlow VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW   sense zb  VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ full VDD on sense, also on a supply ramp
-XMPS  sense PG  VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.1 of XMP2, its length
-XMSN  sense NG  VSS VSS sky130_fd_pr__nfet_01v8 W=10.5 L=3.5 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58  $ 0.2 of XMN1, its length
+XMPS  sense PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.1 of XMP2, its length
+XMSN  sense NG  VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2.5 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16  $ 0.2 of XMN1, its length
 XMK   VDD   sense kick VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, to keep the 1.98 V kick under 3% overshoot
 
 * PG to NG bridge

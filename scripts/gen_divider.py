@@ -3,21 +3,32 @@
 # gen_divider.py  writes the divider and ptat's unit chain
 # ----------------------------------------------------------------------------
 """Types out circuits/divider.spice whole, and the Rp chain of
-circuits/ptat.spice between its two marker lines; the rest of ptat.spice is
-hand-written."""
+circuits/ptat.spice between the line that opens with RP_MARK and the one that
+opens with SINK_MARK; the rest of ptat.spice is hand-written.
 
+Vc follows Rth/Rp and a = LOWER/(LOWER + UPPER), so x = Vc/VTH moves by
+about 4.5% a unit of RP_UNITS, and more finely with LOWER and UPPER."""
+
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-UNIT = "VSS sky130_fd_pr__res_high_po W=2.85 L=4.0"
-LOWER = 23              # units from VSS to the tap, a = 23/80
-TO_SINK = 10            # units from the tap to the sink node
-UPPER = 47              # units from the sink node to VREF
-RP_UNITS = 37           # Rp of ptat, 22.2 kohm
-RP_BEGIN = "* Rp, 37 divider units in series (22.2 kohm)"
-RP_END = "* sink, one XMN1, 3.3 uA out of the divider"
-DIVIDER_COLUMNS = (5, 6)  # name and node widths
+
+# ---------------------------------------------------------------- unit counts
+UNIT_W, UNIT_L = 2.85, 4.0          # about 600 ohm with its heads
+UNIT_OHMS = 600.0
+LOWER     = 130                     # VSS to the tap
+UPPER     = 36                      # tap to VREF
+JOIN      = 2                       # SINK to the tap
+RP_UNITS  = 22                      # Rp of ptat
+FILTER_UNITS = 10                    # filter MIM units of FILTER_SIDE
+FILTER_SIDE  = 30                   # um, the drawn generator's largest
+
+UNIT = f"VSS sky130_fd_pr__res_high_po W={UNIT_W} L={UNIT_L}"
+RP_MARK = "* Rp,"
+SINK_MARK = "* sink,"
+DIVIDER_COLUMNS = (6, 6)            # name and node widths
 PTAT_COLUMNS = (6, 5)
 
 
@@ -34,7 +45,15 @@ def chain(prefix, first, count, bottom, top, node, widths):
     return lines
 
 
+def kohm(units):
+    return f"{units * UNIT_OHMS / 1e3:.1f} kohm"
+
+
 def divider():
+    total = LOWER + UPPER
+    thevenin = LOWER * UPPER / total
+    filters = [f"XCF{index} VTH VSS sky130_fd_pr__cap_mim_m3_1 W={FILTER_SIDE} L={FILTER_SIDE}"
+               for index in range(1, FILTER_UNITS + 1)]
     lines = [
         "* " + "-" * 76,
         "* divider.spice  threshold divider of one res_high_po unit",
@@ -42,22 +61,24 @@ def divider():
         "",
         ".subckt divider VREF VTH SINK VSS",
         "",
-        "* Every unit is 2.85 um x 4.0 um (about 600 ohm with its head), so a = "
-        f"{LOWER}/{LOWER + TO_SINK + UPPER}",
-        "* holds at every corner and temperature. The ptat sink pulls from SINK, ten",
-        "* units above the tap, for headroom. Typed out by scripts/gen_divider.py.",
+        f"* Every unit is {UNIT_W} um x {UNIT_L} um, so a = {LOWER}/{total} and Rth = "
+        f"{thevenin:.2f} units",
+        f"* ({kohm(thevenin)}) hold at every corner and temperature. Typed out by",
+        "* scripts/gen_divider.py.",
         "",
-        f"* lower leg, {LOWER} units from VSS to the tap",
+        f"* lower leg, {LOWER} units",
         *chain("XR", 1, LOWER, "VSS", "VTH", "n", DIVIDER_COLUMNS),
         "",
-        f"* upper leg, {TO_SINK} units from the tap to the sink node",
-        *chain("XR", LOWER + 1, TO_SINK, "VTH", "SINK", "n", DIVIDER_COLUMNS),
+        f"* upper leg, {UPPER} units",
+        *chain("XR", LOWER + 1, UPPER, "VTH", "VREF", "n", DIVIDER_COLUMNS),
         "",
-        f"* upper leg, {UPPER} units from the sink node to VREF",
-        *chain("XR", LOWER + TO_SINK + 1, UPPER, "SINK", "VREF", "n", DIVIDER_COLUMNS),
+        f"* sink join, {JOIN} units",
+        "* The sink's current reaches the tap through these, so they set only its",
+        "* headroom, not Vc.",
+        *chain("XR", total + 1, JOIN, "VTH", "SINK", "n", DIVIDER_COLUMNS),
         "",
-        "* filter, 5.0 pF MIM, bottom plate to VSS",
-        "XCF VTH VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50",
+        f"* filter, {FILTER_UNITS} MIM units, bottom plates on VSS",
+        *filters,
         "",
         "* estimated wire load, threshold to both comparators",
         "Cwire_vth VTH VSS 20f",
@@ -68,13 +89,13 @@ def divider():
 
 
 def ptat(text):
-    begin, end = text.index(RP_BEGIN), text.index(RP_END)
-    head, _, tail = text[:begin], text[begin:end], text[end:]
-    block = [RP_BEGIN,
-             "* Vc is then VT ln 8 times a ratio of unit counts. Typed out by",
+    begin = re.search(rf"^{re.escape(RP_MARK)}", text, flags=re.M).start()
+    end = re.search(rf"^{re.escape(SINK_MARK)}", text, flags=re.M).start()
+    block = [f"{RP_MARK} {RP_UNITS} divider units in series ({kohm(RP_UNITS)})",
+             "* Vc is then VT ln 5 times a ratio of unit counts. Typed out by",
              "* scripts/gen_divider.py.",
              *chain("XRP", 1, RP_UNITS, "VSS", "SRC", "p", PTAT_COLUMNS), "", ""]
-    return head + "\n".join(block) + tail
+    return text[:begin] + "\n".join(block) + text[end:]
 
 
 def main(argv):

@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from sim import header_text, prepare, write_spiceinit  # noqa: E402
 from comrel import freq, measure, post, simulate, trim  # noqa: E402
 from comrel.spicedata import read_table  # noqa: E402
+import gen_divider  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss": 1.62, "ff": 1.98}
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -103,15 +104,30 @@ def comp():
         return list(pool.map(one, cases))
 
 
+# ---------------------------------------------------------------- divider
+DIVIDER_FIGURES = ["ratio", "iref_ua", "rth_kohm", "cf_pf", "vth_noise_uv"]
+BOLTZMANN = 1.380649e-23
+
+
 def divider():
     cases = [(corner, CORNERS[corner], temp) for corner in CORNERS for temp in TEMPERATURES]
-    return run_block("benches/blocks/divider.sp", ["ratio", "units"], cases)
+    rows = run_block("benches/blocks/divider.sp", DIVIDER_FIGURES, cases)
+    total = gen_divider.LOWER + gen_divider.UPPER
+    for row in rows:
+        if any(isinstance(row[name], str) for name in DIVIDER_FIGURES):
+            row.update(units="error", ktc_uv="error")
+            continue
+        row["units"] = f"{total * row['ratio']:.4f}"
+        kelvin = row["temp"] + 273.15
+        row["ktc_uv"] = f"{1e6 * (BOLTZMANN * kelvin / (row['cf_pf'] * 1e-12)) ** 0.5:.3f}"
+    return rows
 
 
 # ---------------------------------------------------------------- ptat
 PTAT_DECK = "benches/blocks/ptat.sp"
-PTAT_FIGURES = ["vc_mv", "vds_mv", "ratio", "iref_ua", "idd_ua", "t_ramp_us", "t_restart_us",
-                "overshoot_ramp_pct", "overshoot_pct"]
+PTAT_FIGURES = ["vc_mv", "vds_mv", "ratio", "a_error_ppm", "iref_ua", "idd_ua", "vth_noise_uv",
+                "t_ramp_us", "t_restart_us", "overshoot_ramp_pct", "overshoot_pct"]
+PTAT_WORKERS = 2
 PTAT_SAMPLES = 40
 VOLTS_PER_KELVIN = 8.617333e-5
 
@@ -122,31 +138,34 @@ def deviation_pct(value, reference):
     return f"{100.0 * (value / reference - 1.0):.3f}"
 
 
+def ptat_sample(seed):
+    """Vc of one tt_mm sample at 1.8 V and 27 C, from a fixed seed."""
+    folder = OUT / "ptat_mm" / f"sample_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    # agauss is drawn while the deck is read, so the seed goes in .spiceinit.
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write(f"setseed {seed}\n")
+    path = block_deck(PTAT_DECK, "tt", 1.8, 27, folder)
+    text = path.read_text()
+    if text.count("sky130.lib.spice tt\n") != 1:
+        raise RuntimeError(f"{path}: no single tt library line to replace")
+    path.write_text(text.replace("sky130.lib.spice tt\n", "sky130.lib.spice tt_mm\n"))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    return (printed(result.stdout, ["vc_mv"])["vc_mv"] if result.returncode == 0
+            else f"ngspice exit {result.returncode}")
+
+
 def ptat_mismatch():
-    """Vc of the tt_mm samples at 1.8 V and 27 C, one fixed seed each."""
-    values = []
-    for seed in range(1, PTAT_SAMPLES + 1):
-        folder = OUT / "ptat_mm" / f"sample_{seed}"
-        folder.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(folder)
-        # agauss is drawn while the deck is read, so the seed goes in .spiceinit.
-        with open(folder / ".spiceinit", "a") as handle:
-            handle.write(f"setseed {seed}\n")
-        path = block_deck(PTAT_DECK, "tt", 1.8, 27, folder)
-        text = path.read_text()
-        if text.count("sky130.lib.spice tt\n") != 1:
-            raise RuntimeError(f"{path}: no single tt library line to replace")
-        path.write_text(text.replace("sky130.lib.spice tt\n", "sky130.lib.spice tt_mm\n"))
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                capture_output=True, text=True)
-        values.append(printed(result.stdout, ["vc_mv"])["vc_mv"] if result.returncode == 0
-                      else f"ngspice exit {result.returncode}")
-    return values
+    with ThreadPoolExecutor(PTAT_WORKERS) as pool:
+        return list(pool.map(ptat_sample, range(1, PTAT_SAMPLES + 1)))
 
 
 def ptat():
     cases = [(corner, vdd, temp) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
-    rows = run_block(PTAT_DECK, PTAT_FIGURES, cases)
+    with ThreadPoolExecutor(PTAT_WORKERS) as pool:
+        rows = list(pool.map(lambda case: run_block(PTAT_DECK, PTAT_FIGURES, [case])[0], cases))
     vc = {(row["corner"], row["vdd"], row["temp"]): row["vc_mv"] for row in rows}
     for row in rows:
         corner, vdd, temp = row["corner"], row["vdd"], row["temp"]

@@ -16,7 +16,7 @@ COMREL ptat bench, Vc and sink headroom with the divider as load
 Vsupply vdd      0 {vdd}
 Vrun    run_src  0 dc {vdd} pwl(0 {vdd} 20u {vdd} 20.01u 0 22u 0 22.01u {vdd})
 Rrun    run_src  run 100
-Vref    vref_src 0 0.6
+Vref    vref_src 0 dc 0.6 ac 1
 Rref    vref_src vref 500
 
 XDIV  vref vth sink 0 divider
@@ -33,10 +33,14 @@ XDIVR  vref_ramp vth_ramp sink_ramp 0 divider
 XPTATR vdd_ramp 0 run_ramp sink_ramp ptat
 
 * ---------------------------------------------------------------- Vc probes
-* The transient takes a as the unit count, 23/80. The ramped copy has settled
-* long before RUN is toggled, so it is the reference of the settling error.
-Bvc  vc  0 v = 23/80*v(vref) - v(vth)
-Bvcr vcr 0 v = 23/80*v(vref_ramp) - v(vth_ramp)
+* a is the divider's unit count, LOWER/(LOWER + UPPER) of scripts/gen_divider.py,
+* and a_error_ppm checks it against the ratio with RUN low. The ramped copy has
+* settled long before RUN is toggled, so it is the reference of the settling
+* error.
+.param a = {130/166}
+.csparam a = {a}
+Bvc  vc  0 v = a*v(vref) - v(vth)
+Bvcr vcr 0 v = a*v(vref_ramp) - v(vth_ramp)
 Berr err 0 v = abs(v(vc)/max(v(vcr), 1m) - 1)
 
 .control
@@ -50,6 +54,12 @@ echo vds_mv = $&vds_mv
 echo sense_mv = $&sense_mv
 echo iref_ua = $&iref_ua
 echo idd_ua = $&idd_ua
+
+* VTH noise, 1 Hz to 10 GHz as in the model's loop bench
+noise v(vth) Vref dec 20 1 10G 1
+let vth_noise_uv = 1e6*onoise_total
+echo vth_noise_uv = $&vth_noise_uv
+setplot op1
 let vref_on = v(vref)
 let vth_on  = v(vth)
 set vref_on = "$&vref_on"
@@ -59,7 +69,9 @@ alter vrun dc = 0
 op
 let ratio = v(vth)/v(vref)
 let vc_mv = 1000*(ratio*$vref_on - $vth_on)
+let a_error_ppm = 1e6*(ratio/a - 1)
 echo ratio = $&ratio
+echo a_error_ppm = $&a_error_ppm
 echo vc_mv = $&vc_mv
 
 tran 10n 40u

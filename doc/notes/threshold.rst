@@ -5,15 +5,19 @@ Threshold divider and ptat, design failures
 1 Design
 ========
 
-The threshold is VTH = a VREF - Vc. The divider is 80 res_high_po units of
-2.85 um by 4.0 um, 23 of them below the tap, so a = 0.2875 is a unit count
-of one material. The ptat block is a weak-inversion beta multiplier (nfet_01v8
-pair of ratio 8, body at VSS) whose degeneration resistor is 37 of the same
-units, so I Rp = VT ln 8. Its sink, of the reference device's size, pulls
-from a node ten units above the tap, which gives Vc = I times the divider's
-resistance seen at the tap, a ratio of unit counts times VT ln 8. The figures
-of the block are in the ptat sweep of the block sweeps record (make
-ptat-sweep).
+The threshold is VTH = a VREF - Vc. The divider is 166 res_high_po units of
+2.85 um by 4.0 um (598.8 ohm each at tt, 27 C), 130 of them below the tap, so
+a = 130/166 = 0.7831 is a unit count of one material. Its Thevenin resistance
+at the tap is 28.19 units (16.9 kohm, 17.2 kohm with the 500 ohm of the
+VREF source). The ptat block is a weak-inversion beta multiplier (nfet_01v8
+pair of ratio 5, body at VSS) whose degeneration resistor Rp is 22 of the
+same units, so Vc = I Rth follows VT ln 5 times a ratio of unit counts. Its
+sink, of the reference device's size and not cascoded, reaches the tap
+through two units of the divider (the SINK pin), which cost it 5 mV of its
+0.39 V of Vds and do not change Vc. Ten MIM units of 30 um by 30 um
+(18.3 pF at tt) filter the tap. The unit counts are set in
+scripts/gen_divider.py. Sections 2.1 to 2.6 record the revision 3 block,
+whose tap sat at 150 mV, and section 3 this one.
 
 2 Failures and fixes
 ====================
@@ -154,3 +158,95 @@ must fall below NG after the bridge has stopped. The bench's restart follows
 2 us with RUN low. With RUN low for 30 us, PG drifts nearer VDD, and Vc came
 within 1% after 2.06 us at tt, 1.8 V, 27 C and 2.77 us at ss, 1.62 V, -40 C,
 with no overshoot.
+
+3 Revision 4, tap at 0.4 V
+==========================
+
+The tap moved from 150 mV to about 0.4 V (the architecture, sections 3 and
+5.5), with a = 0.78, Rth about 17 kohm and a 4 uA sink at the tap itself.
+Each attempt below was run at tt, 1.8 V, 27 C on the ptat block bench, and
+the kept design on make ptat-sweep and make divider-corners.
+
+3.1 Rp sized by VT ln K gave 5.6 uA
+-----------------------------------
+
+With the revision 3 pair (K = 8, W/L 15) and Rp cut to 22 units (13.2 kohm),
+the loop carried 5.56 uA and Vc was 98.1 mV. I Rp was 73 mV against
+VT ln 8 = 53.8 mV. Widening the pair to W/L 50 and 200 left I Rp at 69.6 and
+66.8 mV, so the excess is not from moderate inversion. The kit's subthreshold
+slope and body coefficient do not cancel exactly, and with the body at VSS
+I Rp comes out 1.28 to 1.35 times VT ln K from -40 to 85 C. The pair is now
+K = 5 (W = 120 um, L = 2.5 um, W/L 48), which gives 4.06 uA on 22 units and
+a Vc close to PTAT (54.7, 69.5 and 82.9 mV at -40, 27 and 85 C). The ratio 5
+also takes three units of gate off NG, which shortens the start-up.
+
+3.2 Native cascodes left XMC2 in triode
+---------------------------------------
+
+Native cascodes (nfet_03v3_nvt) were put in place of the lvt ones, so that
+XMN1 runs at about 0.5 V of Vds like the sink's 0.39 V, and the two no longer
+differ by the weak-inversion Vds term, which moves with temperature. With the
+pfet_01v8 mirror PG settled at 0.52 V at tt, 1.8 V, 27 C, against 0.52 V on
+D2, so XMC2 had no Vds and the supply reached XMN2. The mirror is now
+pfet_01v8_lvt, and PG sits at 1.02 V.
+
+3.3 VTH noise over its budget
+-----------------------------
+
+With six filter units (11.0 pF) VTH noise was 60.0 uV rms from 1 Hz to
+10 GHz at tt, 27 C, against about 33 uV. The divider alone gives 19.4 uV,
+the kT/C of 11.0 pF, so the poly resistors do make noise. The split by device
+(18 filter units) is led by XMN1 (22.5 uV channel noise and 17.0 uV flicker)
+and the sink (16.9 and 10.7 uV), both in weak inversion at 4 uA, with XMN1's
+share raised by the loop's own positive feedback. The mirror gives 10 uV,
+XMN2 8.5 uV and Rp 9.4 uV.
+
+The filter capacitor trades against the start-up. The tap's time constant
+is Rth C, and Vc must still come within 1% after RUN rises.
+
+====================================  ==========  ==========  ================
+Attempt (tt, 1.8 V, 27 C)             VTH noise   Vc in 1%    slowest Vc in 1%
+====================================  ==========  ==========  ================
+6 units (11.0 pF)                     60.0 uV     1.21 us
+6 units, mirror W 10 um L 20 um       56.1 uV     1.87 us
+12 units, mirror W 10 um L 20 um      45.4 uV     2.37 us
+18 units, mirror W 10 um L 20 um      40.1 uV     3.05 us
+10 units (18.3 pF), kept              51.2 uV     1.61 us     2.33 us (ss)
+====================================  ==========  ==========  ================
+
+Above about 30 uV the noise no longer falls as 1/C, because the flicker of
+XMN1 and the sink lies below the tap's corner. The longer mirror took 3 uV
+off and added 0.5 us, so it was not kept. The budget of about 33 uV is not
+met after these attempts. The best figure within the start-up budget of
+2.5 us is 51.2 uV at tt, 27 C (42.9 to 58.8 uV over the 27 cases). Reaching
+33 uV needs less noise current at the tap, which in weak inversion at a
+fixed Vc and Rth means a filter with about 0.55 us of time constant, or a
+filter that is bypassed while ptat starts.
+
+3.4 Figures of the kept design
+------------------------------
+
+The figures below come from make ptat-sweep (27 cases of corner, supply and
+temperature, and 40 tt_mm samples at 1.8 V, 27 C, seeds 1 to 40) and make
+divider-corners.
+
+=====================================  =============================
+Figure                                 Value
+=====================================  =============================
+a (divider corners)                    0.783133 (130.0001 units)
+Rth at 27 C, tt / ss / ff (kohm)       17.19 / 19.41 / 14.82
+filter, tt / ss / ff (pF)              18.28 / 20.50 / 16.17
+divider noise alone, tt, 27 C (uV)     15.08 (kT/C 15.06)
+Vc at tt, 1.8 V, 27 C (mV)             69.47 (x = 0.175)
+Vc over process (%)                    -1.13 to +1.37
+Vc over supply (%)                     -0.71 to +0.60
+Vc sigma, 40 samples (%)               1.30
+Vc within 1% after RUN (us)            0.98 to 2.33
+overshoot after RUN (%)                0.0
+Vc at 99% on the 5 us ramp (us)        4.55 to 6.92
+overshoot on the ramp (%)              1.8
+sink Vds at 85 C (VT)                  12.17 to 12.28
+ptat supply current (uA)               6.38 to 12.46 (9.08 at tt)
+VREF current, divider and sink (uA)    7.68 to 11.18
+VTH noise, 1 Hz to 10 GHz (uV)         42.9 to 58.8 (51.2 at tt)
+=====================================  =============================

@@ -24,7 +24,7 @@ Vinp inp 0 pwl(0 0.14 1u 0.14 3u 0.16)
 * ---------------------------------------------------------------- comparator and latch load
 * The core is held in reset, which leaves its set inverter on OUT as in the loop.
 Xdut  vddc 0 on inp inm out pb comp
-Xcore vdd 0 0 high 0 c1 c2 out 0 clk core
+Xcore vdd 0 0 high 0 c1 c2 out 0 clk 0 enq core
 Cclk  clk 0 50f
 
 .control

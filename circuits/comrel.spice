@@ -7,10 +7,10 @@
 + CLK TRIM_CLK TRIM_RST_N TRIM_START TRIM_DONE
 + TRIM_RESULT6 TRIM_RESULT5 TRIM_RESULT4 TRIM_RESULT3 TRIM_RESULT2 TRIM_RESULT1 TRIM_RESULT0
 + TRIM_FAIL
-+ side=37.15
++ side=47.4
 
 * ---------------------------------------------------------------- controller
-Xlogic VDD VSS TRIM_CLK TRIM_RST_N TRIM_START EN sa_out
+Xlogic VDD VSS TRIM_CLK TRIM_RST_N TRIM_START en_q sa_out
 + TRIM_RESULT6 TRIM_RESULT5 TRIM_RESULT4 TRIM_RESULT3 TRIM_RESULT2 TRIM_RESULT1 TRIM_RESULT0
 + TRIM_DONE TRIM_FAIL strobe trim trimb on onb run runb trim_logic
 Xpull_rst   VDD VSS TRIM_RST_N pulldown
@@ -29,7 +29,7 @@ Xdivider VREF vth vsink VSS divider
 Xptat    VDD VSS run vsink ptat
 Xcomp1   VDD VSS run c1 vth trip1 pb comp
 Xcomp2   VDD VSS run c2 vth trip2 pb comp
-Xcore    VDD VSS run runb ichg c1 c2 trip1 trip2 CLK core side={side}
+Xcore    VDD VSS run runb ichg c1 c2 trip1 trip2 CLK EN en_q core side={side}
 
 * ---------------------------------------------------------------- trim comparator
 Xsa VDD VSS trim trimb REXT VREF strobe sa_out pb nb strongarm

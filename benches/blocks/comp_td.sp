@@ -58,7 +58,7 @@ VR0 R0 0 {vdd*(code-2*floor(code/2))}
 * under test, on its own supply for its current.
 XCMP  VDDC 0 ON C1 VTH TRIP1 PB comp
 XCMP2 VDD  0 ON C2 VTH TRIP2 PB comp
-XCORE VDD  0 RUN RUNB ICHG C1 C2 TRIP1 TRIP2 CLK core side={side}
+XCORE VDD  0 RUN RUNB ICHG C1 C2 TRIP1 TRIP2 CLK HIGH ENQ core side={side}
 CCLK  CLK  0 50f
 
 * ---------------------------------------------------------------- static trip
@@ -67,7 +67,7 @@ CCLK  CLK  0 50f
 VSLM  SLOWM 0 0.15
 VSLP  SLOWP 0 PWL(0 0.13 0.8u 0.13 2.8u 0.17)
 XTRIP VDD   0 ON SLOWP SLOWM SLOWOUT PB comp
-XLOAD VDD   0 0 HIGH 0 LC1 LC2 SLOWOUT 0 LCLK core
+XLOAD VDD   0 0 HIGH 0 LC1 LC2 SLOWOUT 0 LCLK 0 LENQ core
 
 .control
 set num_threads=1

@@ -23,20 +23,20 @@ Xbias   vdd 0 on pb nb bias
 Vinp  inp 0 dc {vth} ac 1
 Vinm  inm 0 {vth}
 Xcmp  vdd 0 on inp inm out pb comp
-Xload vdd 0 0 high 0 lc1 lc2 out 0 lclk core side={side}
+Xload vdd 0 0 high 0 lc1 lc2 out 0 lclk 0 lenq core side={side}
 
 * ---------------------------------------------------------------- capacitor in reset
 * RUN low holds both reset switches on, as just before a ramp starts.
 Xcmp1  vdd 0 on c1 thr trip1 pb comp
 Vthr   thr 0 {vth}
-Xcore1 vdd 0 0 high 0 c1 c2 trip1 0 clk1 core side={side}
+Xcore1 vdd 0 0 high 0 c1 c2 trip1 0 clk1 0 enq1 core side={side}
 
 * ---------------------------------------------------------------- ramp node capacitance
 * A source holds C1 of a third copy at each point of the ramp; its AC current
 * gives the capacitance of the MIM, the switches and the comparator input.
 Vramp  r1 0 dc 0 ac 1
 Xcmp2  vdd 0 on r1 thr trip2 pb comp
-Xcore2 vdd 0 0 high 0 r1 r2 trip2 0 clk2 core side={side}
+Xcore2 vdd 0 0 high 0 r1 r2 trip2 0 clk2 0 enq2 core side={side}
 
 .control
 set num_threads=1

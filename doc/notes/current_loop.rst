@@ -290,3 +290,85 @@ The following items are known and not yet fixed.
     Vdsat could only fall with a gate bias of its own below PB's overdrive,
     which takes about one more unit of current in an OTA already at its
     10 uA budget. That was not tried.
+
+4 Revision 4
+------------
+
+The caps source is made of two units in parallel, identical to the eight of
+the replica (same pfet_01v8_lvt unit over the same 20 kohm res_high_po at
+0.15 V), so k = 1/4 is a unit count and carries 15 uA at the replica's 60 uA.
+Its cascode keeps the others' density (W = 7.5 um, L = 1 um). The units take
+their gate through a 600 kohm res_high_po and two pfet_01v8_lvt gate
+capacitors to VDD (W = L = 10 um), about 1.3 us, and a transmission gate
+across the resistor closes in the precharge window, so the filter starts from
+the precharged gate line. The filter carries no DC current, so k is not moved.
+The systematic error of section 3.1 belonged to the series pair, and k is now
+within 0.1% of 1/4 at every corner. Over 40 samples at tt the sigma of k is
+0.274% and that of the REXT copy 0.170% (``signoff sim signoff/comrel.toml
+mirror --corner tt``).
+
+The mirror bench holds C1 at VTH + 30 mV (0.43 V) through the core's own
+steering switch, with the core's latch started on C1. The table below gives
+the caps branch at that point (``signoff sim signoff/comrel.toml mirror
+--samples 0``, one run each). Margins are Vsd - Vdsat.
+
+==========================  =======  =======  =======  ===========
+Figure                      tt       ss       ff       ff, 1.62 V
+==========================  =======  =======  =======  ===========
+k, % of 1/4                 99.999   99.917   100.000  100.02
+ICHG (V)                    0.560    0.736    0.491    0.491
+caps source margin (mV)     201      37       352      172
+caps cascode margin (mV)    340      265      318      129
+==========================  =======  =======  =======  ===========
+
+The smallest margins of the other branches are unchanged by this revision
+(37 mV for the sources at ss and 28 mV for the cascodes at ff, 1.62 V).
+
+4.1 Gate-line noise on the caps source
+    The noise of the ramp current, integrated over a 125 ns half period
+    and divided by 15 uA, was taken from a ``.noise`` run of the run-mode
+    loop at tt (bias, OTA, mirror and schematic array, 1 kHz to 300 MHz,
+    weighted by the window of a 125 ns integration). Two copies of the caps
+    branch, one on the gate line and one on a noiseless gate, gave 40.9 ps
+    and 14.1 ps. The gate line, not the units, dominates. It carries the
+    OTA's NMOS loads and the bias's noise (the largest transistor shares of
+    the run), with much of it as flicker below 100 kHz, where a 125 ns
+    window passes noise in full. More degeneration would not help the part
+    that the loop itself imposes on the replica current, so the caps gate
+    was filtered. The budget is about 20 ps a half period.
+
+4.2 Filter resistor noise (filter attempts 1 to 3)
+    A series resistor puts its own thermal noise on the gate, and below the
+    filter's corner the gate sees about kT/C of it. Through the units' gm of
+    about 87 uS (two degenerated units) this is of the order of the budget
+    for any capacitor that fits. The gate line's flicker below the corner
+    also still passes. The filters tried, with their figures from the same
+    ``.noise`` run:
+
+    =====================================  ==========  =============
+    Filter                                 Time const  Noise (ps)
+    =====================================  ==========  =============
+    none                                   --          40.9
+    600 kohm, two W = L = 10 um gates      1.3 us      27.0
+    300 kohm, four gates                   1.3 us      24.9
+    600 kohm, four gates                   2.5 us      23.7
+    150 kohm, eight gates                  1.3 us      23.5
+    =====================================  ==========  =============
+
+    The budget of about 20 ps a half period is not met. The best figure was
+    23.5 ps, from 800 um2 of gate capacitor. The 600 kohm filter with two
+    gates (27.0 ps) is kept, because it settles in the same time with a
+    quarter of the area, and a slower filter would lag the gate line after
+    a supply step. The rest must come from the gate line itself, mainly the
+    OTA's NMOS loads and the bias.
+
+5 Open items of revision 4
+--------------------------
+
+5.1 Spread of the cascode bias
+    Over 40 samples at ss the source margin of every branch has a sigma of
+    about 61 mV, and reaches -140 mV in the worst sample (37 mV at tt). The
+    cascode gate sits the bias unit's 2.5 uA times 300 kohm below VDD, so
+    the unit's current mismatch (a W = 1 um, L = 2 um nfet_01v8) moves it by
+    about 6% of 0.75 V. A larger sink unit, or a cascode bias from a replica
+    of the degenerated source, would remove it. This was not changed here.

@@ -181,3 +181,123 @@ comp_td.sp stops at 3.5 us, before the second crossing and its trip complete
 with this delay at the ss period. It met the offset row at tt only, and its delay was about twice the first cut's, with 8.9 ns of
 spread over temperature at ff, 1.62 V and a systematic trip of -10 mV at ff,
 85 C. It was not kept.
+
+4 Revision 4 core
+=================
+
+4.1 Design
+----------
+
+The core holds two 4.5 pF timing capacitors, their steering and reset
+switches, a reset-dominant SR latch and the clock buffer. Q low charges C1
+and holds C2 in reset, and Q high does the reverse, so CLK is high while C2
+ramps. The devices are listed in the table below.
+
+=====================  ===========================================  ==========================
+Device                 Kit device and size                          Purpose
+=====================  ===========================================  ==========================
+XCT1, XCT2             cap_mim_m3_1, W = L = side (47.4 um)         4.49 pF each
+XS1, XS2               pfet_01v8_lvt, W = 16 um, L = 0.5 um, nf 2   steering, well on ICHG
+XR1, XR2               nfet_01v8, W = 16 um, L = 0.15 um, nf 4      reset, about 150 ohm
+=====================  ===========================================  ==========================
+
+The steering switch is four times the revision 3 switch, for the fourfold
+current, so ICHG stays one lvt Vsg above the capacitor. The reset switch
+brings a capacitor from 0.35 V to under 1 mV in 1.6 ns at tt.
+
+Set and reset are each taken only from the comparator of the capacitor
+being charged, and a capacitor is held in reset until its own comparator
+reads it below VTH. The logic is given in the table below (H1 and H2 are
+the hold terms).
+
+=======  ======================================  =================================
+Signal   Function                                Effect
+=======  ======================================  =================================
+S        TRIP1 and not D1 and EN                 sets Q, ends a low phase
+R        TRIP2 and not D2                        resets Q, ends a high phase
+Q        NOR(R, RUNB, QB)                        reset wins over set
+D1       Q or RUNB or H1, H1 = TRIP1 and D1      C1 in reset
+D2       QB or RUNB or H2, H2 = TRIP2 and D2     C2 in reset
+ENQ      EN or Q                                 controller's EN input
+=======  ======================================  =================================
+
+Each input is gated by its capacitor's reset driver, not by Q. Since D1
+rises only after Q has risen, S stays asserted until the latch holds, and R
+likewise. A gate taken from Q itself would end its own pulse one gate
+delay after Q moved.
+
+EN reaches the controller only through ENQ. When EN falls with CLK high,
+RUN and ON stay high until C2 trips and Q falls, so the high phase runs to
+its end, and S is gated by EN, so the macro then stops with CLK low. When EN
+falls with CLK low, RUN falls at once and CLK stays low. On the next enable
+C1 ramps from 0 V.
+
+4.2 Failures and fixes
+----------------------
+
+4.2.1 Runt phase from a capacitor left above VTH
+    With set taken as TRIP1 and not TRIP2, and reset as TRIP2 alone, a
+    capacitor left above VTH acted on the latch whether or not it was being
+    charged. From both capacitors above VTH the revision 3 core gave a
+    12.6 ns low phase against a 125 ns half period (design review finding
+    DR-29). The inputs are now gated by the reset drivers, and a capacitor
+    is released only once its comparator reads it below VTH.
+
+4.2.2 A disable cut a phase short
+    EN went straight to the controller, so RUN fell at once and ended the
+    phase in progress, 33.6 ns into a high phase in the revision 3 run
+    (design review finding DR-37). EN now reaches the controller as EN or Q,
+    and gates the set input, as described in section 4.1.
+
+4.3 Checks
+----------
+
+The comparators and the divider are being redesigned for the 0.4 V
+threshold, and the landed ones were kept for these checks. The threshold
+was therefore the landed divider's 150 mV, and the landed comparator was not
+run at a 0.4 V input. At tt the macro runs at 9.40 MHz with a 53.2 ns half
+period on this threshold (``signoff sim signoff/comrel.toml osc --corner
+tt``), and function_typical is missed until the new divider lands and side
+is re-centred.
+
+A deck of the whole macro at tt starts with both capacitors at 0.3 V, above
+the 0.17 V threshold, and with EN high, and drops EN for 300 ns at four
+times. The shortest CLK phase in each run is given in the table below.
+
+====================================  ===============  ============================
+Case                                  Shortest phase   Phase in which EN fell
+====================================  ===============  ============================
+EN dropped at four times, run 1       50.2 ns          high, high, high, high
+EN dropped at four times, run 2       50.2 ns          low, low, high, low
+====================================  ===============  ============================
+
+Both capacitors started above VTH, so C1, the one being charged, tripped
+first and CLK rose at 33 ns. C2 had been held in reset from 0.3 V and was
+under 1 mV within 1.3 ns, and every later phase was whole. Each high-phase
+drop let the phase run to its full 53 ns before CLK stopped low, and each
+low-phase drop stopped CLK low within 1 ns of EN. The shortest phase is the
+first high phase after EN returns. The phases then rise to 56.7 ns and
+settle to 53.2 ns within about 1.5 us, while the gate line and Vc settle.
+
+The start-up bench (``signoff sim signoff/comrel.toml startup --corner
+tt``) gave the shortest phases in the table below, each taken from the
+case's start to the next case's disturbance, against a settled half period
+of about 53 ns.
+
+==========  ===============
+Case        Shortest phase
+==========  ===============
+ramp        53.3 ns
+enable      51.8 ns
+brownout    44.4 ns
+charged     50.4 ns
+pulse       52.9 ns
+==========  ===============
+
+In the charged case the 3 pC lifted the capacitor held in reset to 33 mV
+only, below the threshold, because the reset switch is now about 150 ohm.
+The charged capacitor ended the low phase in progress 28 ns after it began,
+which no logic can prevent, since that capacitor was the one being charged.
+The brownout case is the shortest because the gate line and Vc are still
+settling after the supply returns. No check was run at ss or ff, nor with
+the comparators and divider of revision 4.

@@ -1,15 +1,15 @@
 * ----------------------------------------------------------------------------
-* comp.spice  continuous-time comparator
+* comp.spice  continuous-time comparator, lvt input pair
 * ----------------------------------------------------------------------------
 
 .subckt comp VDD VSS ON INP INM OUT PB
 
-* tail, 12 PB units for 30 uA
-XT   TAIL PB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=24 L=2 nf=12 ad=3.48 as=3.48 pd=54.96 ps=54.96
+* tail, 10 PB units for 25 uA
+XT   TAIL PB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=20 L=2 nf=10 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
-* input pair, well tied to the tail for headroom at ss, -40 C, 1.62 V
-XP1  X    INP  TAIL TAIL sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
-XP2  Y    INM  TAIL TAIL sky130_fd_pr__pfet_01v8 W=96 L=1 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
+* input pair, well tied to the tail
+XP1  X    INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=96 L=1 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
+XP2  Y    INM  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=96 L=1 nf=8 ad=13.92 as=13.92 pd=98.32 ps=98.32
 
 * first stage loads, diode plus half-strength cross-coupled pair
 * The diodes hold X and Y at the mirror's own Vgs, which is the second

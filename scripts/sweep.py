@@ -93,14 +93,22 @@ def run_block(deck, names, cases):
 
 def comp():
     cases = [(corner, vdd, temp) for corner in CORNERS for vdd in SUPPLIES for temp in TEMPERATURES]
-    names = ["td_ns", "td_loop_ns", "trip_mv", "idd_ua"]
+    names = ["td_ns", "td_loop_ns", "trip_mv", "kick_mv", "vth_mv", "idd_ua"]
 
-    # Each case runs the whole current loop for 3.5 us, so three run at a time, one a core.
     def one(case):
         return run_block("benches/blocks/comp_td.sp", names, [case])[0]
 
-    with ThreadPoolExecutor(3) as pool:
-        return list(pool.map(one, cases))
+    with ThreadPoolExecutor(2) as pool:
+        rows = list(pool.map(one, cases))
+
+    # td_loop at 1.98 V less td_loop at 1.62 V, on the 1.98 V rows
+    loop = {(row["corner"], row["vdd"], row["temp"]): row["td_loop_ns"] for row in rows}
+    for row in rows:
+        low, high = (loop[(row["corner"], vdd, row["temp"])] for vdd in (1.62, 1.98))
+        row["td_supply_ns"] = ("" if row["vdd"] != 1.98 else
+                               "error" if isinstance(low, str) or isinstance(high, str) else
+                               f"{high - low:.3f}")
+    return rows
 
 
 def divider():

@@ -181,3 +181,123 @@ comp_td.sp stops at 3.5 us, before the second crossing and its trip complete
 with this delay at the ss period. It met the offset row at tt only, and its delay was about twice the first cut's, with 8.9 ns of
 spread over temperature at ff, 1.62 V and a systematic trip of -10 mV at ff,
 85 C. It was not kept.
+
+4 Revision 4 comparator
+=======================
+
+Revision 4 raises VTH to about 0.40 V, so the comparator sees a 3.3 mV/ns
+ramp and an input of 0 to 0.47 V. The pair must be pfet_01v8_lvt for tail
+headroom at ss, -40 C, 1.62 V. The circuit kept is the revision 3 topology
+(section 2) with an lvt pair of W = 96 um, L = 1 um in 8 fingers and the
+tail cut from 12 to 10 PB units (25 uA at tt). It meets the tail headroom
+and the current at tt, and misses the delay, supply and offset budgets. The
+three attempts below are schematic level.
+
+The results of the kept circuit are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Limit
+     - Result
+     - Run
+   * - td_loop with latch and switch
+     - 6 ns
+     - 5.30 to 8.52 ns, over 6 ns in 21 of 27 cases (6.48 ns at tt, 1.8 V,
+       27 C)
+     - make comp-sweep
+   * - td_loop change from 1.62 to 1.98 V
+     - 0.35 ns
+     - -0.23 to -0.61 ns, and +0.74 ns at ff, 85 C
+     - make comp-sweep
+   * - input offset sigma
+     - 1 mV
+     - 3.81 mV at tt (mean within 10 mV, range -9.7 to +6.2 mV)
+     - signoff sim comp, 40 samples at tt
+   * - supply current
+     - 30 uA
+     - 29.5 uA at tt, 1.8 V, 27 C in the loop; 19.8 to 45.8 uA over the
+       sweep
+     - make comp-sweep (idd_ua)
+   * - tail Vsd - Vdsat, inputs at 0.47 V
+     - positive at ss
+     - 294 mV at ss, -40 C, 1.62 V; 575 to 626 mV over the tt samples
+     - signoff sim comp at ss and tt (tail_margin_mv)
+   * - input noise
+     - about 70 uV rms
+     - 291 uV rms in the first stage's band (pole at 118 MHz, gain 2.8)
+     - comp_noise.sp at tt, 1.8 V, 27 C
+   * - static trip
+     - none
+     - -0.74 to +4.69 mV; above 1.4 mV at 85 C at every corner but ff,
+       1.62 V
+     - make comp-sweep (trip_mv)
+
+The loop bench biases the comparator from the bias block and charges 4.5 pF
+(core side 47.3 um) from a kit PMOS mirror fed 15 uA, since the landed caps
+units give 3.75 uA. VTH comes from a res_high_po divider of 17 kohm Thevenin
+resistance with 10 pF of MIM, and is 397 to 400 mV. The kick on VTH is 0.67
+to 2.5 mV a trip.
+
+4.1 Attempt 1: resistive loads and a second stage into a mirror
+---------------------------------------------------------------
+
+Change: the pair (lvt, W = 120 um, L = 4 um, 20 uA) loaded by two
+res_high_po resistors of about 15 kohm to a common-mode NMOS diode, so that
+the load mismatch is the resistors' alone, times I/gm of the pair. An NMOS
+pair with a 5 uA tail took X and Y into a PMOS mirror, and its output tripped
+a PMOS stage referenced to VDD. A second form had PMOS diodes on both sides
+and a three-mirror output. Why: the diode and cross-coupled loads gave most
+of the revision 3 offset.
+
+Figures: 20.7 ns at tt, 1.8 V, 27 C on an ideal 3.3 mV/ns ramp, comparator
+alone. With a regular nfet_01v8 common-mode diode X sat 0.93 V up and the
+pair had 80 mV of Vsd, in triode. An lvt diode gave 16 ns, and the three
+mirror form 20 ns. The second stage ran at 2.5 uA a side with L = 2 um
+devices, so its mirror node moved 1.1 V at a few microamps, and the PMOS
+diodes had time constants near 10 ns. Dropped.
+
+4.2 Attempt 2: resistive loads, one mirror and an lvt trip device
+-----------------------------------------------------------------
+
+Change: pair W = 160 um, L = 3 um; 20 kohm loads; the NMOS pair's output W
+pulled down directly and up by a one-to-one PMOS mirror; W rests at VDD and
+trips an lvt PMOS one threshold below it. Why: one mirror pole in the path
+and about half the swing on the slow node.
+
+Figures: 9.1 ns at tt, 10.3 ns at ss, -40 C, 1.62 V (comparator alone, ideal
+ramp), no trip within the run at ff, 1.98 V, 85 C; 1.76 mV sigma at tt (signoff
+sim comp, 40 samples) with a mean of -3.2 mV; 27 uA idle at tt. The first
+stage's gain is only about 2 (the pair's gm/I is 12 at a Vsg of 0.56 V), so
+the second stage's pair and mirror are divided by little, and the stage-two
+gates on X and Y give a first-stage lag near 2 ns. Dropped for the delay and
+the ff case.
+
+4.3 Attempt 3: revision 3 topology with the lvt pair (kept)
+-----------------------------------------------------------
+
+Change: the revision 3 circuit with the pair on pfet_01v8_lvt at the same
+size and a 10-unit tail. Why: its clamped first stage and VDD-referenced trip
+stage were the fastest measured, and the lvt pair removes the headroom fault.
+Figures are in the table above. The offset is worse than revision 3's
+2.39 mV, because the lvt pair alone gives 1.57 mV at 96 um2 and the loads
+add as before.
+
+4.4 Analysis of the misses
+--------------------------
+
+The offset and the delay still trade as in section 3. At 10.9 mV um the pair
+needs about 500 um2 for 0.7 mV, which with any clamped load puts 0.1 to 0.3
+pF on the first stage's outputs. A comparator that detects the ramp by
+integration from the crossing needs an input-to-output transconductance near
+1 mS to swing a 10 to 20 fF node by 0.5 V in 3 ns at 3.3 mV/ns, against the
+0.1 to 0.3 mS that 30 uA gives through these stages. The hot cases are the
+slowest because the current rises less than the kit's mobility falls, and
+the static trip grows to 3 to 5 mV at 85 C. The delay moves by about 0.5 ns
+over supply because the core's logic after OUT speeds up with VDD as well.
+The noise is taken over the first stage's band of about 185 MHz noise
+bandwidth, wider than the comparator's, so it overstates the figure at the
+crossing by about the square root of that ratio. A comparator whose offset
+is cancelled while its capacitor is held in reset would break the trade, and
+needs a phase signal from the core that the comparator's ports do not carry.

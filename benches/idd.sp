@@ -15,11 +15,11 @@ Vrst       trim_rst_src   0 0
 Vstart     trim_start_src 0 0
 
 .control
-save clk i(Vsupply)
-tran 2n 5.5u
+save clk xdut.vth vref i(Vsupply)
+tran 2n 4.4u
 set wr_singlescale
 set wr_vecnames
-wrdata idd.txt v(clk) i(Vsupply)
+wrdata idd.txt v(clk) v(xdut.vth) v(vref) i(Vsupply)
 .endc
 
 .end

@@ -19,7 +19,7 @@ Vhigh  high   0 {vdd}
 
 Vref   vref_src 0    0.6
 Rref   vref_src vref 500
-Rdiv   vref     0    40k
+Rdiv   vref     0    100k
 
 Xbias  vdd 0 on pb nb bias
 Xota   vdd 0 on vref banktop reptop trim trimb gate pb nb ota

@@ -15,11 +15,11 @@ Vrst       trim_rst_src   0 0
 Vstart     trim_start_src 0 0
 
 .control
-save clk
-tran 2n 5.5u
+save clk xdut.vth vref
+tran 2n 4.4u
 set wr_singlescale
 set wr_vecnames
-wrdata osc.txt v(clk)
+wrdata osc.txt v(clk) v(xdut.vth) v(vref)
 .endc
 
 .end

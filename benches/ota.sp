@@ -36,10 +36,10 @@ Vrc2   rc2    0      0
 Vrc1   rc1    0      0
 Vrc0   rc0    0      0
 
-* reference through its source impedance, divider stand-in
+* reference through its source impedance, divider and sink stand-in (10 uA)
 Vref   vref0  0      0.600
 Rref   vref0  vref   500
-Rdiv   vref   0      40k
+Rdiv   vref   0      60k
 
 * ----------------------------------------------------------------------------
 * loop
@@ -64,9 +64,13 @@ Rpin   rext   rext_r   5
 Rext   rext_r 0        10.0k
 Cpin   rext   0        5p
 
-* held capacitor of the core
-XMhold ichg vdd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XChold ichg 0 sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6
+* run-mode load, the core's steering switch on into its timing capacitor
+* The capacitor is held at half the threshold for the operating point through
+* a bench inductor, which is open at the loop's frequencies.
+XSW    cap    0 ichg ichg sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XCcap  cap    0 sky130_fd_pr__cap_mim_m3_1 W=44.66 L=44.66
+Lhold  cap    hold 1
+Vhold  hold   0    0.2
 
 * ----------------------------------------------------------------------------
 * analysis

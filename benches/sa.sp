@@ -3,38 +3,39 @@ COMREL sa bench, preamplifier and StrongARM trim comparator offset
 * sa.sp  trim comparator offset through macro source impedances
 * ----------------------------------------------------------------------------
 
+.include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/strongarm.spice
 
 
 * ---------------------------------------------------------------- sweep plan
 
-* The REXT current is centred on the loaded VREF node, which sits 7.4 mV
-* below the 0.600 V source because of the 40 kohm divider stand-in.
-.param vref_node = {0.6*40k/40.5k}
+* The REXT current is centred on the loaded VREF node, which sits 3 mV
+* below the 0.600 V source because of the 100 kohm divider stand-in (ptat is
+* off in trim mode).
+.param vref_node = {0.6*100k/100.5k}
 .param rext_dc   = 10.005k
 .param sweep_mv  = 4
 .param i_low     = {(vref_node - sweep_mv*1m)/rext_dc}
 .param i_high    = {(vref_node + sweep_mv*1m)/rext_dc}
 .param t_start   = 2u
-.param t_stop    = 92u
+.param t_stop    = 47u
 
 * ---------------------------------------------------------------- supplies
 
 VSUPPLY vdd  0 {vdd}
 VBIAS   vddb 0 {vdd}
 
-* ---------------------------------------------------------------- bias units
-
-XPB   pb pb vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IPB   pb 0 2.5u
-XNB   nb nb 0 0       sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-INB   vddb nb 2.5u
+* ---------------------------------------------------------------- bias
+* The bias block feeds PB and NB as in the macro, on its own supply so that
+* the comparator's current is read alone.
+VON   on 0 {vdd}
+XBIAS vddb 0 on pb nb bias
 
 * ---------------------------------------------------------------- controls
 
-* Trim mode from 0.2 us to 94.2 us, then run mode for the idle current.
-VTRIM   trim_src  0 PWL(0 0 0.2u 0 0.2001u {vdd} 94.2u {vdd} 94.2001u 0)
-VTRIMB  trimb_src 0 PWL(0 {vdd} 0.2u {vdd} 0.2001u 0 94.2u 0 94.2001u {vdd})
+* Trim mode from 0.2 us to 49.2 us, then run mode for the idle current.
+VTRIM   trim_src  0 PWL(0 0 0.2u 0 0.2001u {vdd} 49.2u {vdd} 49.2001u 0)
+VTRIMB  trimb_src 0 PWL(0 {vdd} 0.2u {vdd} 0.2001u 0 49.2u 0 49.2001u {vdd})
 RTRIM   trim_src  trim  200
 RTRIMB  trimb_src trimb 200
 
@@ -44,9 +45,10 @@ RSTROBE strobe_src strobe 200
 
 * ---------------------------------------------------------------- inputs
 
-* REXT from the mirror drain, slow ramp then -4 mV and +4 mV steps
+* REXT from the mirror drain, slow ramp of 45 strobes (0.18 mV a strobe),
+* then -4 mV and +4 mV steps
 IMIRROR 0 rext PWL(0 {i_low} {t_start} {i_low} {t_stop} {i_high}
-+                  92.2u {i_high} 92.21u {i_low} 93.2u {i_low} 93.21u {i_high})
++                  47.2u {i_high} 47.21u {i_low} 48.2u {i_low} 48.21u {i_high})
 CREXT   rext      0         5p
 RSERIES rext      rext_pad  5
 REXT    rext_pad  0         10.0k
@@ -54,7 +56,7 @@ REXT    rext_pad  0         10.0k
 * VREF through the bench source resistance, divider and OTA load
 VREF    vref_src  0         0.6
 RSOURCE vref_src  vref      500
-RLOAD   vref      0         40k
+RLOAD   vref      0         100k
 
 * ---------------------------------------------------------------- comparator
 
@@ -71,11 +73,11 @@ COUT    out       0         10f
 .control
 set num_threads=1
 save v(out) v(rext) v(vref) v(vdd) v(strobe) i(vsupply)
-tran 0.1n 96u 0 10n
+tran 0.1n 51u 0 10n
 
 let vhalf = v(vdd)[0]/2
 let t_trip = -1
-meas tran t_trip when v(out)=$&vhalf rise=1 from=2u to=92.2u
+meas tran t_trip when v(out)=$&vhalf rise=1 from=2u to=47.2u
 let out_start = 0
 meas tran out_start find v(out) at=2u
 
@@ -92,17 +94,17 @@ end
 
 let t_fall = -1
 let t_rise = -1
-meas tran t_fall when v(out)=$&vhalf fall=1 from=92.4u to=93.4u
-meas tran t_rise when v(out)=$&vhalf rise=1 from=93.4u to=94.2u
+meas tran t_fall when v(out)=$&vhalf fall=1 from=47.4u to=48.4u
+meas tran t_rise when v(out)=$&vhalf rise=1 from=48.4u to=49.2u
 if (t_fall > 0) & (t_rise > 0)
-  let delay_fall_ns = (t_fall - 92.50005u)*1e9
-  let delay_rise_ns = (t_rise - 93.50005u)*1e9
+  let delay_fall_ns = (t_fall - 47.50005u)*1e9
+  let delay_rise_ns = (t_rise - 48.50005u)*1e9
   echo "delay_fall_ns = $&delay_fall_ns"
   echo "delay_rise_ns = $&delay_rise_ns"
 end
 
-meas tran i_trim avg i(vsupply) from=80u to=90u
-meas tran i_run avg i(vsupply) from=95u to=96u
+meas tran i_trim avg i(vsupply) from=35u to=45u
+meas tran i_run avg i(vsupply) from=50u to=51u
 let trim_ua = -i_trim*1e6
 let run_ua = -i_run*1e6
 echo "trim_ua = $&trim_ua"

@@ -92,20 +92,9 @@ XMRC REPTOP casc dr VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=1 ad=8.7 as=8.7 
 * caps source, two units against the replica's eight
 XRC0 VDD sc0 VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
 XRC1 VDD sc1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
-XMC0 dc gcap sc0 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC1 dc gcap sc1 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC0 dc GATE sc0 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMC1 dc GATE sc1 VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCC ICHG casc dc VDD sky130_fd_pr__pfet_01v8_lvt W=7.5 L=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ cascode density
-
-* caps gate filter, about 1 us
-* The gate line carries the OTA's and the replica loop's noise, about 38 ps
-* a half period against 14 ps from the caps units themselves, so the caps
-* units take their gate through a low-pass. The filter is bypassed in the
-* precharge window, so it starts from the precharged gate line.
-XRF  GATE gcap VSS sky130_fd_pr__res_high_po w=0.35 l=600  $ 600 kohm
-XCF0 VDD  gcap VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gate capacitor
-XCF1 VDD  gcap VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gate capacitor
-XMFN GATE pre  gcap VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFP GATE preb gcap VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate line precharge
 Xwin VDD VSS ON ONB pre preb mirror_window

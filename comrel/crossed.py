@@ -60,9 +60,9 @@ def crossed_case(label, parameter, factor):
     table = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, header=header,
                           name=f"trim_{label}")
     code, _ = trim.trim_result(table, vdd)
-    frequency = simulate.oscillator_frequency(f"crossed_{label}", code, temp=TRIM_TEMP_C,
-                                              header=header)
-    return code, frequency
+    frequency, vc_change = simulate.oscillator_frequency(f"crossed_{label}", code,
+                                                         temp=TRIM_TEMP_C, header=header)
+    return code, frequency, vc_change
 
 
 def main(argv):
@@ -71,8 +71,9 @@ def main(argv):
     workers = min(len(CASES), len(os.sched_getaffinity(0)))
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(crossed_case, *zip(*CASES)))
-    for (label, _, _), (code, frequency) in zip(CASES, results):
+    for (label, _, _), (code, frequency, vc_change) in zip(CASES, results):
         print(f"trim_code_{label} = {code}")
+        print(f"vc_change_pct = {vc_change:.3g}")
         print(f"freq_{label}_mhz = {frequency * 1e-6:.6g}")
         print(f"freq_mhz = {frequency * 1e-6:.6g}")
     return 0

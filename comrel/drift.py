@@ -19,12 +19,14 @@ def drift_pct(frequency, reference):
 
 def main(argv):
     for code in CODES:
-        reference = simulate.oscillator_frequency(f"drift_{code}_{REFERENCE_C}", code,
-                                                  temp=REFERENCE_C)
+        reference, vc_change = simulate.oscillator_frequency(f"drift_{code}_{REFERENCE_C}",
+                                                             code, temp=REFERENCE_C)
+        print(f"vc_change_pct = {vc_change:.3g}")
         print(f"freq_{code}_{REFERENCE_C}c_mhz = {reference * 1e-6:.6g}")
         for celsius in TEMPERATURES_C:
-            frequency = simulate.oscillator_frequency(f"drift_{code}_{celsius}", code,
-                                                      temp=celsius)
+            frequency, vc_change = simulate.oscillator_frequency(f"drift_{code}_{celsius}",
+                                                                 code, temp=celsius)
+            print(f"vc_change_pct = {vc_change:.3g}")
             label = f"{abs(celsius)}c" if celsius >= 0 else f"m{abs(celsius)}c"
             print(f"freq_{code}_{label}_mhz = {frequency * 1e-6:.6g}")
             print(f"drift_pct = {drift_pct(frequency, reference):.4g}")

@@ -68,8 +68,9 @@ def main(argv):
     for vdd in SUPPLIES:
         for celsius in TEMPERATURES_C:
             name = f"freq_{vdd:.2f}_{celsius}".replace(".", "p").replace("-", "m")
-            frequency = simulate.oscillator_frequency(name, code, temp=celsius, vdd=vdd,
-                                                      side=side)
+            frequency, vc_change = simulate.oscillator_frequency(name, code, temp=celsius,
+                                                                 vdd=vdd, side=side)
+            print(f"vc_change_pct = {vc_change:.3g}")
             print(f"freq_mhz = {frequency * 1e-6:.6g}")
     return 0
 

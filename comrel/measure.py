@@ -92,6 +92,59 @@ def first_full_cycle(time, signal, supply, start=0.0):
     raise MeasureError("no full-swing cycle after the start time")
 
 
+def phases(time, signal, supply, start=0.0, stop=None):
+    """Lengths of the clock phases between mid-supply crossings in a window.
+
+    Only phases that begin and end inside the window are returned, so the
+    phase in progress at start is left out.
+    """
+    time = np.asarray(time, dtype=float)
+    rises = crossings(time, signal, 0.5 * supply, rising=True)
+    falls = crossings(time, signal, 0.5 * supply, rising=False)
+    stop = time[-1] if stop is None else stop
+    edges = np.sort(np.concatenate([rises, falls]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} clock edges in the window, 3 or more needed")
+    return np.diff(edges)
+
+
+# Vc over the last full cycle of a window may differ from the first by at
+# most this, or the window holds a settling threshold.
+VC_SETTLED_PCT = 0.5
+
+
+def vc_change_pct(time, vc, clock, supply, start, stop):
+    """Change of Vc from the first to the last full clock cycle of a window.
+
+    Vc is averaged over whole cycles, so the comparators' periodic kick on
+    the threshold cancels. Raises when the change exceeds VC_SETTLED_PCT.
+    """
+    time = np.asarray(time, dtype=float)
+    vc = np.asarray(vc, dtype=float)
+    if time.shape != vc.shape:
+        raise MeasureError("time and Vc must be equal arrays")
+    rises = crossings(time, clock, 0.5 * supply, rising=True)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} rising edges in the window, 3 or more needed")
+
+    def cycle_mean(left, right):
+        keep = (time >= left) & (time <= right)
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError("too few samples in a clock cycle")
+        return np.trapezoid(vc[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+    first = cycle_mean(rises[0], rises[1])
+    last = cycle_mean(rises[-2], rises[-1])
+    if not first > 0:
+        raise MeasureError(f"Vc of {first:.4g} V at the window's start is not positive")
+    change = 100.0 * (last / first - 1.0)
+    if abs(change) > VC_SETTLED_PCT:
+        raise MeasureError(f"Vc moved {change:.3g}% over the window, so it was not settled")
+    return change
+
+
 # ---------------------------------------------------------------- trim
 def decode_code(levels, supply):
     """Integer code from pin voltages, most significant bit first."""

@@ -30,7 +30,7 @@ RAMP_POINTS = 5
 
 LOOP_DECK = "benches/model/loop.sp"
 NOISE_DECK = "benches/model/comp_noise.sp"
-NOISE_DECK_POINTS = "set points = ( 0 0.0375 0.075 0.1125 0.15 )"
+NOISE_DECK_POINTS = "set points = ( 0 0.1 0.2 0.3 0.4 )"
 DELAY_DECK = "benches/blocks/comp_td.sp"
 MISMATCH_FILE = simulate.ROOT / "model" / "mismatch.csv"
 
@@ -201,7 +201,7 @@ def main(argv):
         step_code = code + 1 if code < 127 else code - 1
         bank_step = bank_run(step_code, "model_bank_step")
         delay = delay.result()
-        transistor_hz = macro.result()
+        transistor_hz, vc_change = macro.result()
 
     # ---------------------------------------------------------------- prediction
     vc = loop["a"] * loop["vref"] - vth_dc
@@ -226,6 +226,7 @@ def main(argv):
     print(f"c_pf = {1e12 * c:.5g}")
     print(f"td_ns = {1e9 * delay['td']:.4g}")
     print(f"model_freq_mhz = {1e-6 * predicted_hz:.6g}")
+    print(f"vc_change_pct = {vc_change:.3g}")
     print(f"transistor_freq_mhz = {1e-6 * transistor_hz:.6g}")
     print(f"error_pct = {model.error_pct(predicted_hz, transistor_hz):.4g}")
 

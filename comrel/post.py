@@ -14,9 +14,9 @@ from comrel.spicedata import read_table
 
 # ---------------------------------------------------------------- windows
 # Times follow the stimulus of each deck in benches/ and of comrel/supply.py.
-OSC_SETTLE = simulate.OSC_SETTLE
-SUPPLY_WINDOWS = {1.8: (3.5e-6, 5.5e-6), 1.62: (7.5e-6, 9.5e-6), 1.98: (11.5e-6, 13.5e-6)}
-IDD_WINDOW = (OSC_SETTLE, 5.5e-6)
+OSC_WINDOW = (simulate.OSC_SETTLE, 4.4e-6)
+SUPPLY_WINDOWS = {1.8: (3.0e-6, 4.4e-6), 1.62: (5.6e-6, 7.0e-6), 1.98: (8.2e-6, 9.6e-6)}
+OSC_COLUMNS = ["time"] + simulate.OSC_SAVES
 
 
 def run_dir():
@@ -38,30 +38,35 @@ def window(table, column, start, stop):
 
 # ---------------------------------------------------------------- benches
 def osc(folder, vdd):
-    table = read_table(folder / "osc.txt", ("time", "v(clk)"))
-    period, duty = measure.period_stats(table["time"], table["v(clk)"], vdd, OSC_SETTLE)
-    return [("freq_mhz", 1e-6 / period), ("duty_pct", 100.0 * duty)]
+    table = read_table(folder / "osc.txt", OSC_COLUMNS)
+    _, vc_change = simulate.window_figures(table, vdd, *OSC_WINDOW)
+    time, clk = window(table, "v(clk)", *OSC_WINDOW)
+    period, duty = measure.period_stats(time, clk, vdd, cycles=3)
+    return [("freq_mhz", 1e-6 / period), ("duty_pct", 100.0 * duty),
+            ("vc_change_pct", vc_change)]
 
 
 def supply(path):
     """Frequency at each supply level of a stepped run, and the change."""
-    table = read_table(path, ("time", "v(clk)"))
-    freq = {}
+    table = read_table(path, OSC_COLUMNS)
+    freq, figures = {}, []
     for volts, (start, stop) in SUPPLY_WINDOWS.items():
-        time, clk = window(table, "v(clk)", start, stop)
-        freq[volts] = measure.frequency(time, clk, volts)
+        freq[volts], vc_change = simulate.window_figures(table, volts, start, stop)
+        figures.append((f"vc_change_{volts:.2f}v_pct".replace(".", "p", 1), vc_change))
     spread = max(freq.values()) - min(freq.values())
-    figures = [(f"freq_{volts:.2f}v_mhz".replace(".", "p", 1), f * 1e-6)
-               for volts, f in sorted(freq.items())]
+    figures += [(f"freq_{volts:.2f}v_mhz".replace(".", "p", 1), f * 1e-6)
+                for volts, f in sorted(freq.items())]
     return figures + [("change_pct", 100.0 * spread / freq[1.8])]
 
 
 def idd(folder, vdd):
-    table = read_table(folder / "idd.txt", ("time", "v(clk)", "i(vsupply)"))
-    measure.period_stats(table["time"], table["v(clk)"], vdd, OSC_SETTLE)
-    time, current = window(table, "i(vsupply)", *IDD_WINDOW)
+    table = read_table(folder / "idd.txt", OSC_COLUMNS + ["i(vsupply)"])
+    _, vc_change = simulate.window_figures(table, vdd, *OSC_WINDOW)
+    rises = measure.crossings(table["time"], table["v(clk)"], 0.5 * vdd, rising=True)
+    rises = rises[(rises >= OSC_WINDOW[0]) & (rises <= OSC_WINDOW[1])]
+    time, current = window(table, "i(vsupply)", rises[0], rises[-1])
     average = -np.trapezoid(current, time) / (time[-1] - time[0])
-    return [("idd_ua", 1e6 * average)]
+    return [("idd_ua", 1e6 * average), ("vc_change_pct", vc_change)]
 
 
 BANK_CODES = (0, 64, 127)

@@ -4,6 +4,7 @@
 """Writes a deck around the signoff header and netlist and runs ngspice."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -127,7 +128,7 @@ CONTROL = """
 .control
 set num_threads=1
 save {saves}
-tran 2n {stop}
+tran 2n {stop}{tmax}
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {saves}
@@ -135,29 +136,55 @@ wrdata {table} {saves}
 """
 
 
-def control(table, saves, stop):
-    return CONTROL.format(table=table, saves=" ".join(saves), stop=stop)
+def control(table, saves, stop, tmax=None):
+    """Transient of 2 ns steps; tmax lifts the largest step where nothing oscillates."""
+    return CONTROL.format(table=table, saves=" ".join(saves), stop=stop,
+                          tmax=f" 0 {tmax}" if tmax else "")
 
 
 # ---------------------------------------------------------------- oscillator
-# ptat's Vc comes within 1% of its value at most 2.8 us after enable, so the
-# frequency is taken from 3.5 us on, here and in the deck benches.
-OSC_STOP = "5.5u"
-OSC_SETTLE = 3.5e-6
+# ptat's Vc comes within 1% of its value at most 2.4 us after enable at
+# 0.2 us, so the frequency is taken from 3.0 us on, here and in the deck
+# benches, and every window checks that Vc has settled over it.
+OSC_SETTLE = 3.0e-6
+OSC_STOP = "4.4u"
+OSC_SAVES = ["v(clk)", "v(xdut.vth)", "v(vref)"]
+
+
+def divider_ratio():
+    """a of the divider, as the unit counts that its netlist states."""
+    text = (ROOT / "circuits" / "divider.spice").read_text()
+    found = re.findall(r"\ba = (\d+)/(\d+)\b", text)
+    if len(found) != 1:
+        raise SimulationError("the divider does not state a = LOWER/TOTAL exactly once")
+    lower, total = map(int, found[0])
+    return lower / total
+
+
+def window_figures(table, supply, start, stop):
+    """Frequency in Hz over a window, and the change of Vc across it in percent."""
+    from comrel import measure
+
+    time, clock = table["time"], table["v(clk)"]
+    keep = (time >= start) & (time <= stop)
+    # Three cycles at the least, because code 0 at ss runs near 3 MHz.
+    frequency = measure.frequency(time[keep], clock[keep], supply, cycles=3)
+    vc = divider_ratio() * table["v(vref)"] - table["v(xdut.vth)"]
+    return frequency, measure.vc_change_pct(time, vc, clock, supply, start, stop)
 
 
 def oscillator_frequency(name, code, temp=None, vdd=None, side=None, header=None):
-    """Frequency in Hz of the macro enabled at 0.2 us with a fused code."""
-    from comrel import measure
+    """Frequency in Hz and Vc's change in percent over the window of the macro
+    enabled at 0.2 us with a fused code."""
     from comrel.spicedata import read_table
 
     replace = None
     if side:
         replace = {"benches/fixture.spice": {"trim_fail comrel": f"trim_fail comrel side={side:.4f}"}}
     body = macro_stimulus("{vdd}", "pwl(0 0 0.2u 0 0.201u {vdd})")
-    body += f"\n.param code={code}\n" + control(f"{name}.txt", ["v(clk)"], OSC_STOP)
+    body += f"\n.param code={code}\n" + control(f"{name}.txt", OSC_SAVES, OSC_STOP)
     folder = run(name, f"COMREL oscillator at code {code}", body, temp=temp, vdd=vdd,
                  replace=replace, header=header, tables=[f"{name}.txt"])
-    table = read_table(folder / f"{name}.txt", ("time", "v(clk)"))
+    table = read_table(folder / f"{name}.txt", ["time"] + OSC_SAVES)
     supply = float(vdd if vdd is not None else environment("SIGNOFF_VDD"))
-    return measure.frequency(table["time"], table["v(clk)"], supply, OSC_SETTLE)
+    return window_figures(table, supply, OSC_SETTLE, float(OSC_STOP.rstrip("u")) * 1e-6)

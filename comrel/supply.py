@@ -12,18 +12,18 @@ from comrel import post, simulate
 
 CODES = (0, 127)
 
-# 1.8 V is held for 5.5 us, until ptat's Vc has settled after enable, and
-# each later level for 4 us; the first 2 us of each step settle the loop.
-SUPPLY = "pwl(0 1.8 5.5u 1.8 5.52u 1.62 9.5u 1.62 9.52u 1.98 13.5u 1.98)"
-ENABLE = "pwl(0 0 0.2u 0 0.201u 1.8 5.5u 1.8 5.52u 1.62 9.5u 1.62 9.52u 1.98)"
-STOP = "13.5u"
+# Each level ends with a window over which Vc must have settled, so the
+# supply steps only once it has; the first 1.2 us after a step settle the loop.
+SUPPLY = "pwl(0 1.8 4.4u 1.8 4.42u 1.62 7.0u 1.62 7.02u 1.98 9.6u 1.98)"
+ENABLE = "pwl(0 0 0.2u 0 0.201u 1.8 4.4u 1.8 4.42u 1.62 7.0u 1.62 7.02u 1.98)"
+STOP = "9.6u"
 
 
 def main(argv):
     for code in CODES:
         name = f"supply_{code}"
         body = simulate.macro_stimulus(SUPPLY, ENABLE)
-        body += f"\n.param code={code}\n" + simulate.control(f"{name}.txt", ["v(clk)"], STOP)
+        body += f"\n.param code={code}\n" + simulate.control(f"{name}.txt", simulate.OSC_SAVES, STOP)
         folder = simulate.run(name, f"COMREL supply steps at code {code}", body,
                               tables=[f"{name}.txt"])
         for figure, value in post.supply(folder / f"{name}.txt"):

@@ -22,6 +22,11 @@ TRIM_SAVES = ["v(trim_done)", "v(trim_fail)", "v(rext)", "v(vref)",
 
 CLOCK = "pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)"
 
+# Largest time step of a trim run. Nothing oscillates while the search runs,
+# and 10 ns gave the same code and strobe errors within 1 uV as 2 ns at less
+# than half the CPU time (integration notes, section 2.11).
+TRIM_TMAX = "10n"
+
 # Entry from enable low, and from run mode with the oscillator going.
 ENTRIES = {
     "en": dict(en="0", rst="pwl(0 0 1.5u 0 1.505u {vdd})",
@@ -79,7 +84,7 @@ def run_trim(entry, rext_case, temp=None, vdd=None, header=None, name=None):
                                    stimulus["start"])
     body += "\n" + REXT_CASES[rext_case]
     table_name = f"{name}.txt"
-    body += simulate.control(table_name, TRIM_SAVES, stimulus["stop"])
+    body += simulate.control(table_name, TRIM_SAVES, stimulus["stop"], tmax=TRIM_TMAX)
     folder = simulate.run(name, f"COMREL trim from {entry}, REXT {rext_case}", body,
                           temp=temp, vdd=vdd, header=header, tables=[table_name])
     return read_table(folder / table_name, ["time"] + TRIM_SAVES)

@@ -72,7 +72,8 @@ def macro_case(corner, vdd, temp, code):
     log = (folder / "mim.log").read_text()
     side = freq.typical_side(trim.parse_value(log, "c20_farad"),
                              trim.parse_value(log, "c40_farad"), freq.design_side())
-    return simulate.oscillator_frequency("macro", code, temp=temp, vdd=vdd, side=side)
+    frequency, _ = simulate.oscillator_frequency("macro", code, temp=temp, vdd=vdd, side=side)
+    return frequency
 
 
 def run_all(pool, function, cases):

@@ -19,7 +19,7 @@ from comrel.spicedata import read_table  # noqa: E402
 
 LEAF_CELLS = ("bias", "ota", "mirror", "array", "divider", "ptat", "comp", "core",
               "strongarm", "pulldown")
-SAVES = ["v(clk)", "v(xdut.c1)", "v(xdut.c2)"]
+SAVES = simulate.OSC_SAVES + ["v(xdut.c1)", "v(xdut.c2)"]
 STOP = simulate.OSC_STOP
 
 
@@ -70,7 +70,7 @@ def plot(table, path):
     import matplotlib.pyplot as plt
 
     time = table["time"] * 1e6
-    keep = (time >= 4.0) & (time <= 4.75)
+    keep = (time >= 3.5) & (time <= 4.25)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6), dpi=100)
     top.plot(time[keep], table["v(clk)"][keep], color="black")
     top.set_ylabel("CLK (V)")
@@ -99,7 +99,10 @@ def main(argv):
     table = read_table(folder / "sim.txt", ["time"] + SAVES)
     period, duty = measure.period_stats(table["time"], table["v(clk)"], 1.8,
                                         simulate.OSC_SETTLE)
+    _, vc_change = simulate.window_figures(table, 1.8, simulate.OSC_SETTLE,
+                                           table["time"][-1])
     print(f"freq_mhz = {1e-6 / period:.4f}")
+    print(f"vc_change_pct = {vc_change:.3g}")
     print(f"duty_pct = {100 * duty:.2f}")
     if args.plot:
         plot(table, ROOT / args.plot)

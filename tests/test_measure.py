@@ -128,3 +128,54 @@ def test_bank_steps_missing_input():
         measure.bank_steps([10e3])
     with pytest.raises(measure.MeasureError):
         measure.bank_steps([10e3, float("nan"), 9e3])
+
+
+# ---------------------------------------------------------------- phases and Vc
+def test_phases_of_a_known_clock():
+    time, clk = square(4e6, 0.3, 3e-6)
+    lengths = measure.phases(time, clk, 1.8, start=0.1e-6, stop=2.9e-6)
+    assert lengths.min() == pytest.approx(75e-9, abs=0.2e-9)
+    assert lengths.max() == pytest.approx(175e-9, abs=0.2e-9)
+
+
+def test_phases_find_a_runt():
+    time, clk = square(4e6, 0.5, 3e-6)
+    clk = np.where((time > 1.01e-6) & (time < 1.02e-6), 0.0, clk)
+    assert measure.phases(time, clk, 1.8).min() == pytest.approx(10e-9, abs=0.3e-9)
+
+
+def test_phases_need_edges():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phases(time, np.zeros_like(time), 1.8)
+
+
+def test_vc_change_of_a_steady_and_a_moving_threshold():
+    time, clk = square(4e6, 0.5, 2e-6)
+    steady = np.full_like(time, 0.068)
+    assert measure.vc_change_pct(time, steady, clk, 1.8, 0.1e-6, 1.9e-6) == pytest.approx(0.0)
+    rising = 0.068 * (1 + 0.002 * time * 1e6)
+    change = measure.vc_change_pct(time, rising, clk, 1.8, 0.1e-6, 1.9e-6)
+    assert change == pytest.approx(0.2 * 1.25, rel=0.03)
+
+
+def test_vc_change_cancels_a_periodic_kick():
+    time, clk = square(4e6, 0.5, 2e-6)
+    kick = 0.068 + 0.004 * np.exp(-((time * 4e6) % 1.0) * 20)
+    assert abs(measure.vc_change_pct(time, kick, clk, 1.8, 0.1e-6, 1.9e-6)) < 0.01
+
+
+def test_vc_change_voids_a_settling_window_either_way():
+    time, clk = square(4e6, 0.5, 2e-6)
+    for sign in (1, -1):
+        moving = 0.068 * (1 + sign * 0.006 * time * 1e6)
+        with pytest.raises(measure.MeasureError):
+            measure.vc_change_pct(time, moving, clk, 1.8, 0.1e-6, 1.9e-6)
+
+
+def test_vc_change_needs_cycles_and_equal_arrays():
+    time, clk = square(4e6, 0.5, 0.4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.vc_change_pct(time, np.full_like(time, 0.068), clk, 1.8, 0.0, 0.4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.vc_change_pct(time, np.zeros(3), clk, 1.8, 0.0, 0.4e-6)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from comrel import measure, post
+from comrel import measure, post, simulate
 from comrel.spicedata import DataError, read_table
 
 
@@ -36,30 +36,67 @@ def test_read_table_fails_on_garbage(tmp_path):
         read_table(path, ("time", "v(vdd)"))
 
 
+def threshold(time, vc=0.068, a=simulate.divider_ratio(), drift_per_us=0.0):
+    """VREF and VTH columns of a macro whose Vc moves at a steady rate."""
+    vref = np.full_like(time, 0.6)
+    return {"v(vref)": vref, "v(xdut.vth)": a * vref - vc * (1 + drift_per_us * time * 1e6)}
+
+
 def test_osc_figures(tmp_path):
-    time = np.arange(0, 5.5e-6, 0.1e-9)
-    write_table(tmp_path / "osc.txt", {"time": time, "v(clk)": clock(time, 4e6)})
+    time = np.arange(0, 4.4e-6, 0.1e-9)
+    write_table(tmp_path / "osc.txt", {"time": time, "v(clk)": clock(time, 4e6),
+                                       **threshold(time)})
     figures = dict(post.osc(tmp_path, 1.8))
     assert figures["freq_mhz"] == pytest.approx(4.0, rel=1e-3)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
+    assert figures["vc_change_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_osc_voided_by_a_settling_vc(tmp_path):
+    time = np.arange(0, 4.4e-6, 0.1e-9)
+    write_table(tmp_path / "osc.txt", {"time": time, "v(clk)": clock(time, 4e6),
+                                       **threshold(time, drift_per_us=0.01)})
+    with pytest.raises(measure.MeasureError):
+        post.osc(tmp_path, 1.8)
+
+
+def supply_table(path, drift_per_us=0.0):
+    time = np.arange(0, 9.6e-6, 0.1e-9)
+    frequency = np.where(time < 4.4e-6, 4.00e6, np.where(time < 7.0e-6, 3.96e6, 4.02e6))
+    supply = np.where(time < 4.4e-6, 1.8, np.where(time < 7.0e-6, 1.62, 1.98))
+    phase = np.cumsum(frequency) * 0.1e-9
+    clk = np.where(phase % 1.0 < 0.5, supply, 0.0)
+    write_table(path, {"time": time, "v(clk)": clk, **threshold(time, drift_per_us=drift_per_us)})
 
 
 def test_supply_change_from_three_windows(tmp_path):
-    time = np.arange(0, 13.5e-6, 0.1e-9)
-    frequency = np.where(time < 5.5e-6, 4.00e6, np.where(time < 9.5e-6, 3.96e6, 4.02e6))
-    supply = np.where(time < 5.5e-6, 1.8, np.where(time < 9.5e-6, 1.62, 1.98))
-    phase = np.cumsum(frequency) * 0.1e-9
-    clk = np.where(phase % 1.0 < 0.5, supply, 0.0)
-    write_table(tmp_path / "supply.txt", {"time": time, "v(clk)": clk})
+    supply_table(tmp_path / "supply.txt")
     figures = dict(post.supply(tmp_path / "supply.txt"))
     assert figures["change_pct"] == pytest.approx(100 * 0.06 / 4.0, rel=0.02)
+    assert figures["vc_change_1p62v_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_supply_voided_by_a_settling_vc(tmp_path):
+    supply_table(tmp_path / "supply.txt", drift_per_us=-0.01)
+    with pytest.raises(measure.MeasureError):
+        post.supply(tmp_path / "supply.txt")
 
 
 def test_idd_average(tmp_path):
-    time = np.arange(0, 5.5e-6, 0.1e-9)
+    time = np.arange(0, 4.4e-6, 0.1e-9)
     write_table(tmp_path / "idd.txt", {"time": time, "v(clk)": clock(time, 4e6),
+                                       **threshold(time),
                                        "i(vsupply)": np.full_like(time, -150e-6)})
     assert dict(post.idd(tmp_path, 1.8))["idd_ua"] == pytest.approx(150.0)
+
+
+def test_idd_averages_whole_cycles(tmp_path):
+    time = np.arange(0, 4.4e-6, 0.1e-9)
+    clk = clock(time, 4e6)
+    current = np.where(clk > 0.9, -200e-6, -100e-6)
+    write_table(tmp_path / "idd.txt", {"time": time, "v(clk)": clk, **threshold(time),
+                                       "i(vsupply)": current})
+    assert dict(post.idd(tmp_path, 1.8))["idd_ua"] == pytest.approx(150.0, rel=1e-3)
 
 
 def test_match_signed_worst(tmp_path):

@@ -7,7 +7,7 @@ COMREL model, comparator noise, reset kT/C and ramp node capacitance
 .include $ROOT/circuits/comp.spice
 .include $ROOT/circuits/core.spice
 
-.param vth=0.15 side=37.15
+.param vth=0.4 side=44.66
 
 * Noise needs the default solver, since KLU gives none.
 .options sparse
@@ -50,7 +50,7 @@ let ktc_v = onoise_total
 echo ktc_v = $&ktc_v
 
 * The list is replaced by the bench with points from 0 to VTH.
-set points = ( 0 0.0375 0.075 0.1125 0.15 )
+set points = ( 0 0.1 0.2 0.3 0.4 )
 foreach point $points
   alter Vramp dc = $point
   ac lin 1 1meg 1meg

@@ -10,7 +10,7 @@ COMREL model, current loop and threshold in run mode at the trimmed code
 .include $ROOT/circuits/divider.spice
 .include $ROOT/circuits/ptat.spice
 
-.param code=64 vcap=0.075 rext_ohm=10.005k
+.param code=64 vcap=0.2 rext_ohm=10.005k
 
 * Noise needs the default solver, since KLU gives none.
 .options sparse itl1=500
@@ -51,7 +51,7 @@ Vb0 b0 0 {vdd*(code-2*floor(code/2))}
 * held at mid-ramp. Hsense turns its current into a voltage for .noise.
 Vbank  bank_out banktop 0
 Vrep   rep_out  reptop  0
-XSW    cap 0 ichg_out ichg_out sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW    cap 0 ichg_out ichg_out sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 Vcap   cap 0 {vcap}
 Hsense isense 0 Vcap 1
 

@@ -311,7 +311,7 @@ headroom at ss, -40 C, 1.62 V. The circuit kept is the revision 3 topology
 (section 2) with an lvt pair of W = 96 um, L = 1 um in 8 fingers and the
 tail cut from 12 to 10 PB units (25 uA at tt). It meets the tail headroom
 and the current at tt, and misses the delay, supply and offset budgets. The
-three attempts below are schematic level.
+six attempts below (5.1 to 5.3 and 5.5 to 5.7) are schematic level.
 
 The results of the kept circuit are listed in the following table.
 
@@ -421,3 +421,125 @@ bandwidth, wider than the comparator's, so it overstates the figure at the
 crossing by about the square root of that ratio. A comparator whose offset
 is cancelled while its capacitor is held in reset would break the trade, and
 needs a phase signal from the core that the comparator's ports do not carry.
+
+A chain of resistor-loaded stages referenced to VSS (5.5 to 5.7) moves the
+trade but does not remove it. The best of them cut the offset's spread from
+3.81 to 2.23 mV and held the supply and current rows, and was 0.2 to 0.6 ns
+slower than the kept circuit. Three facts of the kit set its limits:
+
+- At 7.5 to 10 uA a side an lvt pair of 120 to 300 um2 is in moderate
+  inversion, with gm/I of 14 to 18 (operating point at tt). Weak inversion
+  would need W/L near 230, a device of several hundred um2 at L = 1.5 um and
+  more drain capacitance than it saves.
+- The first stage's gain is gm/I times the output's common mode, and the
+  common mode is held near 0.4 V by the second pair's input range, so the
+  gain stays near 5 (5.3 from comp_noise.sp). The second pair's offset is
+  therefore divided by 5 only. An 8 um2 lvt pair adds about 1 mV, and every
+  um2 more adds gate capacitance to X and Y.
+- The first stage's outputs carry 50 to 110 fF (pair drain, resistor and
+  second-stage gates), so with 40 to 50 kohm X - Y crossed 2.6 to 6.4 ns
+  after the input, and each later node with 2.5 to 5 uA added 1 to 3 ns. Stages add their time
+  constants, so a third stage cost more than its gain saved.
+
+With every node of 5.7 referenced to VSS, td_loop still fell by up to
+0.67 ns from 1.62 to 1.98 V, which agrees with the core's logic taking most
+of the supply movement.
+
+The Pelgrom figure of 10.9 mV um is for one device, and a pair's offset is
+sqrt(2) larger, so 1 mV from the pair alone needs about 240 um2 a device
+(1.26 mV at 150 um2). For 5.7 the kit's mismatch figures give 1.41 mV from
+the pair, 1.0 mV from the second pair, 0.2 mV from the loads and about
+0.9 mV from the mirror, 1.97 mV in all, against 2.23 mV measured. These
+shares are estimates, and no sensitivity run was made.
+
+5.5 Attempt 4: resistor-loaded first stage and a mirror stage
+-------------------------------------------------------------
+
+Change: an lvt pair of W = 120 um, L = 2.5 um (300 um2) on a 6-unit tail
+(15 uA), res_high_po loads of W = 1.41 um, L = 230 um (about 50 kohm) to VSS,
+then an lvt pair of W = 16 um, L = 1 um on 2 PB units into an NMOS mirror
+(W = 2 um, L = 1 um). The mirror's output Z drives an NMOS trip device equal
+to the mirror diode against one PB unit, and its drain W drives the output
+inverter. Z is held low and W high while ON is low. Why: the loads' share
+of the offset falls to dR/R times I/gm, and every node is referenced to VSS.
+
+Figures (comparator alone, ideal 3.3 mV/ns ramp from 0 V, 10 fF load):
+13.1 ns at tt, 1.8 V, 27 C, 13.7 ns at ss, 1.62 V, -40 C and 12.0 ns at ff,
+1.98 V, 85 C, with 19.8 uA idle at tt. X - Y crossed 6.4 ns after the input,
+Z reached 0.4 V 3.5 ns later and W fell 3.1 ns after that. The pair's gm/I
+was 14, not the 25 of weak inversion, and X carried about 110 fF (33 fF of
+pair drain, a 324 um2 resistor and 40 fF of second-stage gate). A second
+form with a pair of W = 80 um, L = 1.5 um on 8 units, W = 0.69 um loads and
+an 8 um2 second pair crossed X - Y at 2.6 ns and gave 9.3 ns, since Z and W
+each still took 3.3 ns at 2.5 uA. Dropped for the delay. The offset was not
+run.
+
+5.6 Attempt 5: three stages
+---------------------------
+
+Change: the pair of the second form of 5.5 on 6 units with 53 kohm loads,
+then a second resistor-loaded lvt stage (W = 12 um, L = 1 um, 3 PB units,
+107 kohm loads of W = 0.69 um) ahead of a mirror stage on one PB unit (pair
+W = 4 um, L = 0.5 um). Why: the third
+stage's pair is divided by the gain of the first two, so the mirror stage
+can be small and fast.
+
+Figures (comparator alone as in 5.5): 11.2 ns at tt, 12.3 ns at ss, -40 C,
+1.62 V and 10.0 ns at ff, 85 C, 1.98 V, 24.7 uA idle at tt. The crossings
+came at 3.9 ns (X - Y), 5.9 ns (second stage), 8.1 ns (Z at 0.4 V) and
+11.0 ns (W). Each stage added about 2 ns at the currents the budget leaves.
+Dropped. The offset was not run.
+
+5.7 Attempt 6: two stages with the current moved to the second
+--------------------------------------------------------------
+
+Change from the second form of 5.5: first stage 7 PB units (17.5 uA) with
+W = 0.69 um, L = 98 um loads (about 46 kohm), second pair W = 10 um,
+L = 0.8 um on 4 PB units (10 uA), mirror and trip device W = 1 um,
+L = 0.75 um, and one output inverter of W = 0.42 and 0.84 um. Why: with
+10 uA the mirror node and Z move twice as fast, a shorter second pair of the
+same area loads X and Y less, and a smaller inverter loads W less.
+
+The sizes were chosen from the comparator-alone runs at tt in the following
+table. The first row has a second pair of W = 8 um, L = 1 um and a mirror at
+L = 0.5 um, and each later row changes it as named, except the last, which
+changes the third row. The offset is the signoff comp bench at tt, 40
+samples.
+
+==============================================  ========  ==============
+Variant                                         td        offset sigma
+==============================================  ========  ==============
+first row                                       6.58 ns   2.93 mV
+second pair W = 10 um, L = 0.8 um               6.22 ns   not run
+second pair as above, mirror L = 0.75 um        6.55 ns   2.23 mV
+second pair W = 16 um, L = 1 um                 7.59 ns   not run
+first pair W = 100 um, L = 2 um                 7.24 ns   not run
+mirror and trip device W = 2 um, L = 1 um       8.02 ns   not run
+one more PB unit in either stage                6.2 ns    not run
+==============================================  ========  ==============
+
+The third row was run through the full checks, with the results in the
+following table beside those of the kept circuit.
+
+==================================  ======================  ======================
+Figure                              Attempt 6               Kept circuit
+==================================  ======================  ======================
+offset sigma, tt, 40 samples        2.23 mV                 3.81 mV
+offset sigma, ss, 40 samples        2.26 mV                 not run
+td_loop over make comp-sweep        5.88 to 8.73 ns         5.30 to 8.52 ns
+td_loop at tt, 1.8 V, 27 C          7.09 ns                 6.48 ns
+td_loop change, 1.62 to 1.98 V      -0.03 to -0.67 ns       -0.61 to +0.74 ns
+supply current at tt, 1.8 V, 27 C   27.4 uA                 29.5 uA
+supply current over the sweep       18.5 to 38.7 uA         19.8 to 45.8 uA
+static trip over the sweep          -3.95 to -0.19 mV       -0.74 to +4.69 mV
+tail margin, ss, -40 C, 1.62 V      261 to 310 mV           294 mV
+input noise                         161 uV rms              291 uV rms
+==================================  ======================  ======================
+
+The tail margin is the range over the 40 ss samples. The noise is from
+comp_noise.sp at tt with a first-stage gain of 5.3 and its pole at 64 MHz.
+It was better on offset, supply movement, current and noise. It was 0.61 ns
+slower at tt, and its slowest case (ss, 1.62 V, 85 C) was 0.21 ns over the
+kept circuit's slowest. One
+more PB unit in either stage gained about 0.35 ns but raised the current at
+tt to about 29.7 uA. Since it lost on delay, it was not kept.

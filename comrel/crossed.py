@@ -76,6 +76,7 @@ def main(argv):
         print(f"vc_change_pct = {vc_change:.3g}")
         print(f"freq_{label}_mhz = {frequency * 1e-6:.6g}")
         print(f"freq_mhz = {frequency * 1e-6:.6g}")
+    simulate.report_cpu()
     return 0
 
 

@@ -30,6 +30,7 @@ def main(argv):
             label = f"{abs(celsius)}c" if celsius >= 0 else f"m{abs(celsius)}c"
             print(f"freq_{code}_{label}_mhz = {frequency * 1e-6:.6g}")
             print(f"drift_pct = {drift_pct(frequency, reference):.4g}")
+    simulate.report_cpu()
     return 0
 
 

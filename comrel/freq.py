@@ -72,6 +72,7 @@ def main(argv):
                                                                  vdd=vdd, side=side)
             print(f"vc_change_pct = {vc_change:.3g}")
             print(f"freq_mhz = {frequency * 1e-6:.6g}")
+    simulate.report_cpu()
     return 0
 
 

@@ -279,6 +279,7 @@ def main(argv):
                                         delay["td"], delay["kick"], loop["vos"])
             print(f"c_cap_{level}_pf = {1e12 * c_level:.5g}")
             print(f"freq_cap_{level}_mhz = {1e-6 * spread_hz:.6g}")
+    simulate.report_cpu()
     return 0
 
 

@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -111,6 +112,12 @@ def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header
     if missing:
         raise SimulationError(f"{deck}: wrote no {', '.join(missing)}")
     return folder
+
+
+def report_cpu():
+    """Print the processor time of the ngspice runs this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 def macro_stimulus(supply, en, trim_clk="0", trim_rst="0", trim_start="0"):

@@ -159,6 +159,7 @@ def main(argv):
     table = read_table(folder / "startup.txt", ["time"] + SAVES)
     for name, value in figures(table, vdd):
         print(f"{name} = {value:.6g}")
+    simulate.report_cpu()
     return 0
 
 

@@ -30,6 +30,7 @@ def main(argv):
             if figure != "change_pct":
                 figure = f"code{code}_{figure}"
             print(f"{figure} = {value:.6g}")
+    simulate.report_cpu()
     return 0
 
 

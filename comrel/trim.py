@@ -134,6 +134,7 @@ def main(argv):
             rbank = bank_resistance(code, f"bank_{entry}")
             print(f"bank_ohm = {rbank:.6g}")
             print(f"bank_error_pct = {measure.bank_error_pct(rbank, REXT_OHM):.4g}")
+    simulate.report_cpu()
     return 0
 
 

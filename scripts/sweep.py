@@ -231,17 +231,23 @@ def trim_rext():
     return rows
 
 
+# ss and ff, then ss transistors with low resistors, where R0 is lowest
+# against the switches, so the trim's reach at code 0 is least.
+MATCH_CASES = (("ss", "ss", None), ("ff", "ff", None), ("ss_res_low", "ss", "ff"))
+
+
 def match_steps():
     rows = []
-    for corner in ("ss", "ff"):
-        folder = OUT / f"match_{corner}"
+    for name, corner, passives in MATCH_CASES:
+        folder = OUT / f"match_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        prepare(folder, corner, CORNERS[corner], 27)
+        prepare(folder, corner, CORNERS[corner], 27, passives)
         body = (ROOT / "benches/match.sp").read_text().split("\n", 1)[1]
         simulate.run("match", "COMREL match bench at a corner", body, macro=False)
         figures = dict(post.match(folder, CORNERS[corner]))
-        rows.append({"corner": corner, "max_step_pct": figures["max_step_pct"],
-                     "min_step_pct": figures["min_step_pct"]})
+        reach = 100.0 * (1e3 * figures["rbank0_kohm"] / trim.REXT_OHM - 1.0)
+        rows.append({"case": name, "max_step_pct": figures["max_step_pct"],
+                     "min_step_pct": figures["min_step_pct"], "reach_code0_pct": reach})
     return rows
 
 

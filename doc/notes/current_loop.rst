@@ -298,10 +298,7 @@ The caps source is made of two units in parallel, identical to the eight of
 the replica (same pfet_01v8_lvt unit over the same 20 kohm res_high_po at
 0.15 V), so k = 1/4 is a unit count and carries 15 uA at the replica's 60 uA.
 Its cascode keeps the others' density (W = 7.5 um, L = 1 um). The units take
-their gate through a 600 kohm res_high_po and two pfet_01v8_lvt gate
-capacitors to VDD (W = L = 10 um), about 1.3 us, and a transmission gate
-across the resistor closes in the precharge window, so the filter starts from
-the precharged gate line. The filter carries no DC current, so k is not moved.
+the gate line directly; a gate filter was tried and removed (4.3).
 The systematic error of section 3.1 belonged to the series pair, and k is now
 within 0.1% of 1/4 at every corner. Over 40 samples at tt the sigma of k is
 0.274% and that of the REXT copy 0.170% (``signoff sim signoff/comrel.toml
@@ -361,6 +358,19 @@ The smallest margins of the other branches are unchanged by this revision
     quarter of the area, and a slower filter would lag the gate line after
     a supply step. The rest must come from the gate line itself, mainly the
     OTA's NMOS loads and the bias.
+
+4.3 Gate filter left stale by a brown-out
+    The 600 kohm filter of 4.2 was bypassed only in the precharge window,
+    which opens on a rising ON. In the start-up bench's brown-out with EN
+    tied to the supply, ON never fell, the filter capacitors kept the gate
+    they had when the supply dipped, and the period ran 208 ns against a
+    settled 249 ns, then crept back with the filter's 1.3 us over 4 us (tt).
+    After the supply ramp the period also settled with that time constant,
+    so a frequency window opened 3 us after enable was still moving. The
+    filter was removed, and the caps units take the gate line, which the
+    OTA settles in about 0.2 us. The charging source's noise then stands at
+    the 40.9 ps of 4.1, against the budget of about 20 ps a half period,
+    which the jitter row (a stretch row) carries.
 
 5 Open items of revision 4
 --------------------------

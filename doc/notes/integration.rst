@@ -171,3 +171,44 @@ bringing the blocks together, and each note gives the cause and the fix.
     against 93 s for the trapezoidal run with trtol = 1. The frequency
     benches now run to 5.5 us in place of 9 us, since ptat settles sooner
     (threshold design notes, section 2.6).
+
+2.11 Trim runs held to a 2 ns step
+    A transient of 20 us took as much processor time in trim mode, with the
+    oscillator held in reset, as in run mode, because the 2 ns step of every
+    macro deck is also ngspice's largest step. A trim run of the revision 3
+    macro entered from EN low at tt (25 us, extracted array) took 39 s with
+    the largest step at 2 ns, 22 s at 5 ns, 16 s at 10 ns and 14 s at 20 ns,
+    and every one gave code 62 with the same seven strobe errors within
+    1 uV (2.142, -53.071, -25.432, -11.618, -4.704, -1.246 and 0.484 mV),
+    so the trim's figures did not move at all against a margin of 0.73% on
+    trim_error. Trim runs now take a 10 ns largest step. The oscillator runs
+    keep 2 ns, because the same change moved them: a 5 ns step read
+    4.131 MHz against 4.015 MHz, with a cycle-to-cycle spread of 1.7%.
+
+2.12 Frequency windows and a settling threshold
+    The frequency benches took their figures from 3.5 us after enable
+    without a check that ptat had settled. Each window now takes Vc = a VREF
+    - VTH averaged over its first and its last whole cycle, and a change of
+    more than 0.5% voids the run (comrel/measure.py, vc_change_pct). With
+    the revision 4 ptat (Vc within 1% in 0.98 to 2.33 us) the windows run
+    from 3.0 to 4.4 us after a start at 0.2 us, and the supply bench holds
+    each level for 1.2 us before its window, so it steps only after a window
+    has shown Vc settled. At tt the period was steady to 0.02% from 2.1 us on
+    (osc bench at code 64), and the windows' Vc changed by 0.01 to 0.19%
+    (osc, drift and supply benches at tt). A window of 1.4 us holds about
+    four cycles at code 0 at ss, so the frequency is taken over three or
+    more whole cycles.
+
+2.13 Start-up cases packed closer
+    The start-up bench ran 31 us, most of it waiting for Vc readings 2.5 to
+    3 us into each case. The cases now follow each other as soon as the
+    previous case has shown its first cycles and phases (23 us), the late
+    reading is replaced by Vc over the last two cycles before the next case,
+    and three EN drops of 0.3 us are added, placed a third of a period apart
+    after each restart so that one falls in each CLK phase at any corner
+    (the bench fails if they do not). The DR-29 case was run once on the
+    revision 3 macro (commit 17869d0) with this bench at tt: its shortest
+    phase after the forced charge was 9.9% of the settled half period, and
+    the EN drops gave 14.1%, so both cases can fail. The revision 3 latch in
+    the revision 4 macro gave 50.8% in the charged case and 19.7% at the EN
+    drops.

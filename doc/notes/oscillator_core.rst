@@ -321,7 +321,9 @@ delay spreads over 2.85 ns of the sweep against 3.22 ns, moves at most
 3.81 mV), noise (161 against 291 uV) and supply current are all lower. The
 figures of both are in the table of 5.7, from make comp-sweep and the comp
 bench at tt. The delay budget of 6 ns and the offset row of 1 mV stay unmet
-after these attempts, and the analysis is in 5.4.
+after these attempts, and the analysis is in 5.4. Attempts 7 to 9 (5.8 to
+5.10) address the movement of the input capacitance with temperature, and
+none of them was kept.
 
 5.1 Attempt 1: resistive loads and a second stage into a mirror
 ---------------------------------------------------------------
@@ -509,3 +511,149 @@ slower at tt, and its slowest case (ss, 1.62 V, 85 C) was 0.21 ns over
 attempt 3's slowest. One more PB unit in either stage gained about 0.35 ns
 but raised the current at tt to about 29.7 uA. It is kept, for the reasons
 given at the head of this section.
+
+5.8 Attempt 7: input capacitance over temperature, pair well on VDD
+-------------------------------------------------------------------
+
+With attempt 6 in the macro, the frequency at a fixed code rose 7.25% from
+27 C to -40 C and fell 3.1% at 85 C (row limit 2.5%). The capacitance of the
+ramp node (the ramp node capacitance part of comp_noise.sp, a core in reset
+with its comparator) moved by up to 0.70 pF over -40, 27 and 85 C at tt while
+the input was below VTH, and by 18 fF at 0.4 V. Attempt 3 moved by at most
+0.36 pF.
+
+Cause: with INP low, INP's device carries the whole tail and X sits at
+17.5 uA times 46 kohm. The device's Vsd is then a few tens of millivolts, so
+it runs in triode and its channel holds X, and the whole gate capacitance
+reaches INP. The lvt threshold falls by about 1.9 mV/K while X rises with
+the tail current, so the input level at which the device leaves triode moves
+across the ramp with temperature. At -40 C the device is close to saturation,
+where TAIL follows INP and the gate capacitance is bootstrapped. The
+operating point of INP's device with the input at 0 V is given in the
+following table (tt, 1.8 V).
+
+=======  ========  ========  ========  ==========
+Temp     X         TAIL      Vsd       abs(Vth)
+=======  ========  ========  ========  ==========
+-40 C    0.637 V   0.696 V   59 mV     0.598 V
+27 C     0.760 V   0.780 V   19 mV     0.467 V
+85 C     0.735 V   0.752 V   17 mV     0.354 V
+=======  ========  ========  ========  ==========
+
+At 85 C INM's device also conducts with the input at 0 V, since its Vsg is
+close to its threshold, which is why X is lower there than at 27 C.
+
+Change: the pair's well moved from TAIL to VDD. Why: the body effect raises
+the threshold by about 0.2 V and TAIL with it, so the device has more Vsd
+at the foot of the ramp. Figures: abs(Vth) 0.81, 0.69 and 0.58 V at -40, 27
+and 85 C, but X at the full tail rose to 0.64, 0.81 and 0.86 V, so Vsd was
+210, 35 and 20 mV and the capacitance still moved by 587 fF at 0 V. td_loop
+at tt, 1.8 V, 27 C fell from 7.01 to 6.58 ns in the loop bench, because the
+well's capacitance left TAIL. Not enough alone, and kept as the base of the
+next attempts.
+
+5.9 Attempt 8: well on VDD, 41 kohm loads and a clamp on X
+----------------------------------------------------------
+
+The first stage's gain is gm/I times the swing of X above its balanced
+level, for any linear load, so the loads cannot be cut far without the
+offset. A clamp that conducts only well above balance limits X and keeps
+the gain. The variants were run at tt with the well on VDD, and are listed
+in the following table. The spread is the largest movement of the ramp node
+capacitance over -40, 27 and 85 C at any input point from 0 to 0.4 V. The
+delay and static trip are from the loop bench at tt, 1.8 V, 27 C.
+
+=======================================================  ========  ==========  ==========
+Variant                                                  Spread    td_loop     Trip
+=======================================================  ========  ==========  ==========
+attempt 6 (well on TAIL)                                 702 fF    7.01 ns     -0.89 mV
+well on VDD (5.8)                                        587 fF    6.58 ns     -0.82 mV
+loads L = 75 um (about 35 kohm)                          273 fF    not run     not run
+loads L = 65 um (about 30 kohm)                          88 fF     4.81 ns     -8.24 mV
+loads L = 80 um (about 37 kohm)                          380 fF    6.03 ns     -2.76 mV
+two nfet_01v8_lvt diodes X to Y, W = 4 um, L = 0.15 um   320 fF    not run     not run
+two pfet_01v8_lvt diodes X to Y, W = 10 um, L = 0.35 um  68 fF     8.25 ns     -0.82 mV
+one pfet diode X to Y, W = 10 um, L = 0.35 um            70 fF     7.43 ns     -0.81 mV
+one pfet diode X to Y, W = 12 um, L = 0.5 um             130 fF    not run     not run
+loads L = 80 um, one pfet diode W = 4 um, L = 0.35 um    23 fF     6.39 ns     -2.77 mV
+loads L = 88 um, one pfet diode W = 6 um, L = 0.35 um    41 fF     6.82 ns     -1.58 mV
+=======================================================  ========  ==========  ==========
+
+The lower loads move the stage's output common mode down, and the second
+stage's systematic offset grows (-8.2 mV at 30 kohm). The nfet clamp carries
+its body effect and is too weak. Two pfet diodes put their gate capacitance
+between X and Y, which counts twice in the differential mode and cost
+1.7 ns. Only the X side needs a clamp, because INP always starts below INM.
+
+The last row was run through the full checks. It has the pair well on VDD,
+W = 0.69 um, L = 88 um loads, and a pfet_01v8_lvt diode of W = 6 um,
+L = 0.35 um with its source and well on X and its gate and drain on Y. Its
+ramp node capacitance is given in the following table, in pF.
+
+==============  ======  ======  ======  ======  ======
+Case            0 V     0.1 V   0.2 V   0.3 V   0.4 V
+==============  ======  ======  ======  ======  ======
+tt, -40 C       4.158   4.185   4.215   4.257   4.302
+tt, 27 C        4.159   4.180   4.208   4.254   4.306
+tt, 85 C        4.199   4.185   4.210   4.258   4.306
+ss, -40 C       4.644   4.687   4.728   4.769   4.790
+ff, 85 C        3.805   3.739   3.748   3.794   3.840
+==============  ======  ======  ======  ======  ======
+
+The ss and ff rows carry the kit's high and low MIM values. The ss row has
+the shape of the tt, -40 C row, and the ff row keeps about 70 fF of triode
+at 0 V. The other figures are compared with attempt 6 in the following
+table.
+
+==================================  ======================  ======================
+Figure                              Attempt 8               Attempt 6
+==================================  ======================  ======================
+capacitance spread, tt, 0 to 0.4 V  41 fF                   702 fF
+offset sigma, tt, 40 samples        2.21 mV                 2.23 mV
+offset sigma, ss, 40 samples        2.26 mV                 2.26 mV
+td_loop over make comp-sweep        4.30 to 8.59 ns         5.88 to 8.73 ns
+td_loop at tt, 1.8 V, -40/27/85 C   6.79, 6.96, 6.65 ns     not run
+td_loop change, 1.62 to 1.98 V      -0.65 to +0.30 ns       -0.03 to -0.67 ns
+supply current at tt, 1.8 V, 27 C   27.4 uA                 27.4 uA
+supply current over the sweep       18.5 to 38.8 uA         18.5 to 38.7 uA
+static trip over the sweep          -8.93 to -0.28 mV       -3.95 to -0.19 mV
+tail margin, ss, -40 C, 1.62 V      179 to 223 mV           261 to 310 mV
+==================================  ======================  ======================
+
+The offset and tail margin are from the comp bench with 40 samples. The
+delay range misses at ff, where td_loop is 4.30 to 4.60 ns at 85 C with a
+static trip of -6.7 to -8.9 mV. At ff, 1.62 V, 85 C the trip was -3.94 mV
+with attempt 6, -3.41 mV with the well on VDD, -6.78 mV with the 41 kohm
+loads added and -8.93 mV with the clamp. The lower common mode adds to the
+second stage's systematic offset, and at 85 C the clamp's leakage at the
+45 mV or so of X - Y that the second stage needs at its trip steers current
+from X to Y. Over temperature at ff, 1.62 V the trip moves by 7.0 mV and
+td_loop by 1.7 ns, about 1.4% of the half period. Not kept, for the delay range.
+
+5.10 Attempt 9: attempt 8 with a half-width trip device
+-------------------------------------------------------
+
+Change: the trip device XN at W = 0.5 um, half the mirror diode, against
+the same PB unit. Why: XN then trips at the diode's own Vgs, so Z equals M
+at the trip and the second stage needs no X - Y there, which removes the
+clamp's leakage and most of the systematic trip.
+
+Figures from the loop bench: trip -1.00 mV and td_loop 6.69 ns at ff,
+1.62 V, 85 C, -0.20 mV and 5.96 ns at ff, 1.98 V, -40 C, +0.10 mV and
+7.56 ns at tt, 1.8 V, 27 C, and +0.46 mV and 9.62 ns at ss, 1.62 V, 85 C.
+Centring the trip takes away the early trip that had shortened the slow
+cases, and Z must rise further. The slowest case is 0.89 ns over attempt 6's,
+so the delay range misses at the top. The capacitance, offset and sweep
+were not run. Not kept.
+
+5.11 Result of attempts 7 to 9
+------------------------------
+
+Attempt 6 stays in place. A clamp on X with the pair well on VDD removes the
+input capacitance's movement with temperature (41 fF against 702 fF at tt),
+with the offset, current and supply movement held, but it moves the static
+trip at ff and 85 C. The clamp must be strong at 85 C, where the lvt
+threshold is lowest, and must leak nothing at the X - Y of the trip, so the
+second stage's systematic offset has to be removed without slowing the
+ss case before the clamp can be kept. The macro's drift bench was not run
+with any of these circuits.

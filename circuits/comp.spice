@@ -7,15 +7,23 @@
 * first stage, 7 PB units for 17.5 uA
 XT   TAIL PB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=14 L=2 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
-* input pair, well tied to the tail
-XP1  X    INP  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=80 L=1.5 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XP2  Y    INM  TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=80 L=1.5 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* input pair, well on VDD
+* The body effect lifts TAIL by about 0.2 V, so the device on INP stays in
+* saturation down to a 0 V input and its gate capacitance does not move with
+* temperature along the ramp.
+XP1  X    INP  TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1.5 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XP2  Y    INM  TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1.5 nf=4 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
-* resistor loads to VSS, about 45 kohm
+* resistor loads to VSS, about 41 kohm
 * The loads set X and Y near 0.4 V, which is the second pair's input range,
 * and their mismatch adds only dR/R times the pair's I/gm to the offset.
-XR1  X    VSS  VSS  sky130_fd_pr__res_high_po W=0.69 L=98
-XR2  Y    VSS  VSS  sky130_fd_pr__res_high_po W=0.69 L=98
+XR1  X    VSS  VSS  sky130_fd_pr__res_high_po W=0.69 L=88
+XR2  Y    VSS  VSS  sky130_fd_pr__res_high_po W=0.69 L=88
+
+* clamp, X to one lvt Vsg above Y
+* It limits X while INP's device takes the whole tail, and stays off near
+* the balance.
+XC   Y    Y    X    X    sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second stage, lvt pair into an NMOS mirror, 4 PB units
 XT2  T2   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16

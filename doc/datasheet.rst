@@ -17,9 +17,10 @@ replica of a 7-bit parallel res_high_po bank. The bank is trimmed once, at
 27 C, against one external 10.0 kohm resistor by a preamplified StrongARM
 comparator and a successive-approximation controller, and the replica takes
 the fused code, so the frequency rests on Rext, C, the unit ratios a and k,
-and Vc. Vc is a PTAT current from the ptat block sunk from the divider, about
-15% of VTH, and cancels the bank's positive temperature coefficient. The
-capacitor spread is not trimmed and is stated in section 7.
+and Vc. VTH is about 0.40 V at 27 C, so the ramp runs at about 3.3 mV/ns. Vc is
+a PTAT current from the ptat block sunk at the divider tap, about 17% of
+VTH, and cancels the bank's positive temperature coefficient. The capacitor
+spread is not trimmed and is stated in section 7.
 
 The macro's blocks are listed in the table below.
 
@@ -28,12 +29,12 @@ Block       Function
 ==========  ============================================================
 bias        start-up and bias currents for the OTA and comparators
 ota         two-stage OTA that forces VREF across the bank or replica
-mirror      degenerated PMOS sources for bank, REXT, replica and caps
+mirror      degenerated PMOS sources for bank, REXT, replica and caps (k = 2/8)
 array       bank and replica, interleaved, drawn and extracted
-divider     80 res_high_po units, tap at 23 (a = 0.2875)
-ptat        weak-inversion PTAT sink, Vc at the divider
-comp        two continuous-time comparators
-core        two MIM capacitors, steering, SR latch, clock buffer
+divider     166 res_high_po units, tap at 130 (a = 0.7831), 18 pF filter
+ptat        weak-inversion PTAT sink at the divider tap, Vc about 69 mV
+comp        two continuous-time comparators, pfet_01v8_lvt input pairs
+core        two MIM capacitors, steering, qualified SR latch, clock buffer
 strongarm   preamplifier and StrongARM latch of the trim
 trim_ctrl   synthesized SAR controller on sky130_fd_sc_hd
 ==========  ============================================================
@@ -70,9 +71,12 @@ VREF through 500 ohm and the supply through 0.5 ohm.
 
 In run mode (EN high, TRIM_RST_N low) the OTA forces VREF across the replica,
 whose code comes from TRIM_CODE, and the capacitors are charged in turn. When
-a comparator trips, the SR latch toggles, the tripped capacitor is discharged
-and held, and the current is steered into the other. The bank and the REXT
-branch carry no current.
+the comparator of the capacitor being charged trips, the SR latch toggles,
+that capacitor is discharged and held, and the current is steered into the
+other. A trip of the capacitor that is not being charged is ignored, and a
+capacitor is released only once its comparator reads it below VTH, so a
+capacitor left charged by an earlier state cannot cut a phase short. The
+bank and the REXT branch carry no current.
 
 In trim mode (TRIM_RST_N high, from TRIM_START until TRIM_DONE) the OTA forces
 VREF across the bank, and a 1:1 copy of the bank current flows into REXT. The
@@ -81,7 +85,12 @@ busy flag AND TRIM_RST_N, so a low TRIM_RST_N forces run mode whatever the
 flops hold.
 
 With EN and TRIM_RST_N low the macro is disabled: the bias is off, the
-capacitors are shorted, the latch is reset and CLK is low.
+capacitors are shorted, the latch is reset and CLK is low. EN's fall takes
+effect at the end of CLK's current phase. With CLK high the macro runs on
+until the high phase ends and then stops with CLK low; with CLK low it stops
+at once and CLK stays low. A clock gate downstream therefore sees only whole
+phases, and no start-up case gives a phase shorter than 40% of the settled
+half period.
 
 4 Trim procedure
 ================

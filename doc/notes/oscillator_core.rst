@@ -306,24 +306,29 @@ the comparators and divider of revision 4.
 
 Revision 4 raises VTH to about 0.40 V, so the comparator sees a 3.3 mV/ns
 ramp and an input of 0 to 0.47 V. The pair must be pfet_01v8_lvt for tail
-headroom at ss, -40 C, 1.62 V. Six attempts were made (5.1 to 5.3 and 5.5 to
-5.7, schematic level). The circuit kept is attempt 6 (5.7): a resistor-loaded
-lvt pair of 120 um2 a device on 7 PB units, an lvt second pair into an NMOS
-mirror on 4 PB units, and a trip device referenced to VSS. It meets the tail
-headroom and the current at tt, and misses the delay, supply and offset
-budgets.
+headroom at ss, -40 C, 1.62 V. Nine attempts were made (5.1 to 5.3 and 5.5
+to 5.10, schematic level). The circuit kept is attempt 8 (5.9): a
+resistor-loaded lvt pair of 120 um2 a device on 7 PB units with its well on
+VDD, a clamp from X to Y, an lvt second pair into an NMOS mirror on 4 PB
+units, and a trip device referenced to VSS. It meets the tail headroom and
+the current at tt, and misses the delay and offset budgets.
 
 Attempt 3, the revision 3 topology with an lvt pair, was the fastest, and
-attempt 6 was 0.2 to 0.6 ns slower. Attempt 6 was kept all the same, because
-the delay is centred out by C and only its movement reaches the rows: its
-delay spreads over 2.85 ns of the sweep against 3.22 ns, moves at most
-0.67 ns over supply against 0.74 ns, and its offset sigma (2.23 against
-3.81 mV), noise (161 against 291 uV) and supply current are all lower. The
-figures of both are in the table of 5.7, from make comp-sweep and the comp
-bench at tt. The delay budget of 6 ns and the offset row of 1 mV stay unmet
-after these attempts, and the analysis is in 5.4. Attempts 7 to 9 (5.8 to
-5.10) address the movement of the input capacitance with temperature, and
-none of them was kept.
+attempt 6 was 0.2 to 0.6 ns slower. Attempt 6 was preferred all the same,
+because the delay is centred out by C and only its movement reaches the
+rows: its delay spreads over 2.85 ns of the sweep against 3.22 ns, moves at
+most 0.67 ns over supply against 0.74 ns, and its offset sigma (2.23 against
+3.81 mV), noise (161 against 291 uV) and supply current are all lower. In
+the macro, attempt 6 then moved the frequency at fixed code by +7.25% at
+-40 C and -3.1% at 85 C (drift bench at tt), because its input capacitance
+moved by up to 0.7 pF with temperature (5.8). Attempt 8 holds that
+capacitance within 41 fF and gave a drift of -0.52 to +0.11% at tt with the
+same Vc (drift bench, ``signoff sim signoff/comrel.toml drift --corner tt``),
+so it is kept, with a wider delay range at ff (4.30 to 8.59 ns against 5.88
+to 8.73 ns) and a static trip of up to -8.9 mV at ff, 85 C, which the freq,
+drift and supply benches judge at every corner. The delay budget of 6 ns and
+the offset row of 1 mV stay unmet after these attempts, and the analysis is
+in 5.4 and 5.11.
 
 5.1 Attempt 1: resistive loads and a second stage into a mirror
 ---------------------------------------------------------------
@@ -490,7 +495,7 @@ The third row was run through the full checks, with the results in the
 following table beside those of attempt 3.
 
 ==================================  ======================  ======================
-Figure                              Attempt 6 (kept)        Attempt 3
+Figure                              Attempt 6               Attempt 3
 ==================================  ======================  ======================
 offset sigma, tt, 40 samples        2.23 mV                 3.81 mV
 offset sigma, ss, 40 samples        2.26 mV                 not run
@@ -509,8 +514,8 @@ comp_noise.sp at tt with a first-stage gain of 5.3 and its pole at 64 MHz.
 It was better on offset, supply movement, current and noise. It was 0.61 ns
 slower at tt, and its slowest case (ss, 1.62 V, 85 C) was 0.21 ns over
 attempt 3's slowest. One more PB unit in either stage gained about 0.35 ns
-but raised the current at tt to about 29.7 uA. It is kept, for the reasons
-given at the head of this section.
+but raised the current at tt to about 29.7 uA. It was preferred to attempt 3
+and then replaced by attempt 8 (5.9).
 
 5.8 Attempt 7: input capacitance over temperature, pair well on VDD
 -------------------------------------------------------------------
@@ -606,7 +611,7 @@ at 0 V. The other figures are compared with attempt 6 in the following
 table.
 
 ==================================  ======================  ======================
-Figure                              Attempt 8               Attempt 6
+Figure                              Attempt 8 (kept)        Attempt 6
 ==================================  ======================  ======================
 capacitance spread, tt, 0 to 0.4 V  41 fF                   702 fF
 offset sigma, tt, 40 samples        2.21 mV                 2.23 mV
@@ -628,7 +633,8 @@ loads added and -8.93 mV with the clamp. The lower common mode adds to the
 second stage's systematic offset, and at 85 C the clamp's leakage at the
 45 mV or so of X - Y that the second stage needs at its trip steers current
 from X to Y. Over temperature at ff, 1.62 V the trip moves by 7.0 mV and
-td_loop by 1.7 ns, about 1.4% of the half period. Not kept, for the delay range.
+td_loop by 1.7 ns, about 1.4% of the half period. Kept, for the reasons
+given at the head of this section.
 
 5.10 Attempt 9: attempt 8 with a half-width trip device
 -------------------------------------------------------
@@ -649,11 +655,12 @@ were not run. Not kept.
 5.11 Result of attempts 7 to 9
 ------------------------------
 
-Attempt 6 stays in place. A clamp on X with the pair well on VDD removes the
-input capacitance's movement with temperature (41 fF against 702 fF at tt),
-with the offset, current and supply movement held, but it moves the static
-trip at ff and 85 C. The clamp must be strong at 85 C, where the lvt
-threshold is lowest, and must leak nothing at the X - Y of the trip, so the
-second stage's systematic offset has to be removed without slowing the
-ss case before the clamp can be kept. The macro's drift bench was not run
-with any of these circuits.
+A clamp on X with the pair well on VDD removes the input capacitance's
+movement with temperature (41 fF against 702 fF at tt), with the offset,
+current and supply movement held, but it moves the static trip at ff and
+85 C. The clamp must be strong at 85 C, where the lvt threshold is lowest,
+and must leak nothing at the X - Y of the trip, so the second stage's
+systematic offset has to be removed without slowing the ss case to centre
+the trip as well. Attempt 8 is kept with that trip, because in the macro the
+capacitance's movement cost 7% of drift and the trip's movement costs about
+1.4% of the half period at ff, 1.62 V only.

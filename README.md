@@ -7,9 +7,9 @@ resistor bank sets, and each is compared with a threshold divided from the
 0.6 V reference. The resistor is trimmed once, at 27 C, against one external
 10.0 kohm resistor: a 7-bit parallel bank is matched to it by a preamplified
 StrongARM comparator and a successive-approximation controller, and the
-replica bank takes the fused code. The threshold is a ratio of res_high_po
-units less a PTAT correction Vc, which cancels the bank's temperature
-coefficient. The frequency then rests on the external resistor, the
+replica bank takes the fused code. The threshold, about 0.40 V, is a ratio
+of res_high_po units less a PTAT correction Vc, which cancels the bank's
+temperature coefficient. The frequency then rests on the external resistor, the
 capacitors, two on-chip ratios and Vc.
 
 ```
@@ -17,14 +17,14 @@ capacitors, two on-chip ratios and Vc.
           │             (-)  │                           │             │
           │           ┌──────┴─────┐  (+) input mux┌─────┴────┐  ┌─────┴─────┐
           │           │ ota        │◄──────────────┤ array    │  │ divider   │ VTH = a VREF - Vc
-          │           │ two-stage  │               │ bank and │  │ a = 23/80 ├──► ptat (PTAT sink, Vc)
+          │           │ two-stage  │               │ bank and │  │a = 130/166├──► ptat (PTAT sink, Vc)
           │           └──────┬─────┘               │ replica  │  └─────┬─────┘
           │        gate line │ mirror (degenerated)└─┬──────┬─┘        │
           │                  ├──► bank ──────────────┘      │          │
           │                  ├──► REXT pin (1:1)            │          │
           │                  ├──► replica ──────────────────┘          │
-          │                  └──► core (k = 1/16) ──► C1, C2 ──► comp x2 ◄── VTH
-          │                                                  └──► SR latch ──► CLK
+          │                  └──► core (k = 2/8) ──► C1, C2 ──► comp x2 ◄── VTH
+          │                                                 └──► qualified SR latch ──► CLK
           └──► strongarm (preamplifier + latch) ◄── REXT
                         │
     TRIM_CLK ──► trim_ctrl ──► bank code             TRIM_CODE[6:0] ──► replica code

@@ -23,14 +23,15 @@ XMPT4 pre_source PB       pre_supply VDD sky130_fd_pr__pfet_01v8     W=2   L=2  
 XMP1  pre_outm   INP      pre_source VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=3    nf=20 ad=58.0  as=63.8  pd=405.8  ps=446.38
 XMP2  pre_outp   INM      pre_source VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=3    nf=20 ad=58.0  as=63.8  pd=405.8  ps=446.38
 
-* loads, 3 x 50 kohm per side for 0.7 V common mode at 5 uA
-XRM1  pre_outm   pre_m1   VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRM2  pre_m1     pre_m2   VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRM3  pre_m2     VSS      VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRP1  pre_outp   pre_p1   VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRP2  pre_p1     pre_p2   VSS sky130_fd_pr__res_high_po w=0.69 l=105
-XRP3  pre_p2     VSS      VSS sky130_fd_pr__res_high_po w=0.69 l=105
-
+* loads, 2 x 35 kohm per side into one shared NMOS diode
+* The diode sets the common mode one NMOS Vgs up, so the latch pair below
+* keeps its overdrive at ss, -40 C, where the bias current is lowest, while
+* the pair above keeps its Vsd at ff, 85 C.
+XRM1  pre_outm   pre_m1   VSS sky130_fd_pr__res_high_po w=0.69 l=74
+XRM2  pre_m1     pre_cm   VSS sky130_fd_pr__res_high_po w=0.69 l=74
+XRP1  pre_outp   pre_p1   VSS sky130_fd_pr__res_high_po w=0.69 l=74
+XRP2  pre_p1     pre_cm   VSS sky130_fd_pr__res_high_po w=0.69 l=74
+XMD   pre_cm     pre_cm   VSS        VSS sky130_fd_pr__nfet_01v8     W=64  L=1    nf=8  ad=9.28  as=11.6  pd=68.64  ps=85.8
 * kickback hold, 0.46 pF each
 * Without it each strobe pulls the outputs down by about 35 mV, which couples
 * through the pair into REXT and VREF unequally and shifts the trip.

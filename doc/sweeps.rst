@@ -7,9 +7,11 @@ COMREL block sweeps, recorded
 
 The sweeps below run outside CI as make targets, on the schematics, with the
 kit's model library and the corner's passive parameters. Each table was typed
-from the CSV that the target wrote on 2026-12-25, failures included. A target
-that is run again rewrites ``build/sweeps/NAME.csv``; the tables here change
-only when they are typed again.
+from the CSV that the target wrote, failures included, and each section names
+the day of that run and whether it was made on revision 4 of the design (the
+0.4 V threshold). A target that is run again rewrites
+``build/sweeps/NAME.csv``; the tables here change only when they are typed
+again.
 
 2 Comparator delay and trip (make comp-sweep)
 =============================================
@@ -67,19 +69,30 @@ budget there and at tt and ss, 27 C (0.39 and 0.44 ns). The static trip stays wi
 ======================================
 
 The ratio a = VTH/VREF of the divider alone, with its ptat sink open and
-VREF = 0.600 V through 500 ohm, is given below. Both legs are units of one
-res_high_po width, so a must equal the unit count 23/80 = 0.2875 at every
-corner and temperature.
+VREF = 0.600 V through 500 ohm, is given below with the tap's Thevenin
+resistance, the filter capacitance and the noise at the tap. Both legs are
+units of one res_high_po width, so a must equal the unit count 130/166 =
+0.78313 at every corner and temperature. The table was typed from the CSV
+that make divider-corners wrote on 2026-12-26 for revision 4.
 
-========  =========  =========  =========
-Corner    -40 C      27 C       85 C
-========  =========  =========  =========
-tt        0.2875     0.2875     0.2875
-ss        0.2875     0.2875     0.2875
-ff        0.2875     0.2875     0.2875
-========  =========  =========  =========
+========  ======  ==========  ==========  ==========  ==========
+Corner    Temp    a           Rth         Filter      Noise
+          (C)                 (kohm)      (pF)        (uV rms)
+========  ======  ==========  ==========  ==========  ==========
+tt        -40     0.783133    16.80       18.28       13.29
+tt        27      0.783133    17.19       18.28       15.08
+tt        85      0.783133    17.65       18.28       16.47
+ss        -40     0.783133    18.97       20.50       12.55
+ss        27      0.783133    19.41       20.50       14.24
+ss        85      0.783133    19.93       20.50       15.55
+ff        -40     0.783133    14.49       16.17       14.13
+ff        27      0.783133    14.82       16.17       16.03
+ff        85      0.783133    15.21       16.17       17.51
+========  ======  ==========  ==========  ==========  ==========
 
-Every case gives 23.0 units to four figures.
+Every case gives 130.0 units to four figures. The noise is the divider's
+own, which equals kT/C of its filter to within 0.2%, so the poly resistors
+make noise in .noise.
 
 4 Trim with REXT open and shorted (make trim-rext)
 ==================================================
@@ -91,58 +104,56 @@ to VSS at code 127, and TRIM_FAIL is high in both cases.
 5 Bank steps at the poly CD extremes (make match-steps)
 =======================================================
 
-The bank was widened in reach after the crossings below (integration design
-notes, section 2.9), and this target was run again on the new schematic on
-2026-12-25. The largest step of the bank resistance between neighbouring
-codes is 0.357% at ss and 0.356% at ff, both from code 0 to 1, where one LSB
-is largest. The smallest is 0.246% at both, from code 126 to 127. No code
-leaves a gap wider than one LSB. The first bank gave 0.325% at both corners.
+The largest step of the bank resistance between neighbouring codes is
+0.357% at ss and 0.356% at ff, both from code 0 to 1, where one LSB is
+largest. The smallest is 0.246% at both, from code 126 to 127. No code
+leaves a gap wider than one LSB. The target also gives the trim's reach at
+code 0 (R0 against the 10.0 kohm external resistor) with ss transistors and
+low resistors, where poly CD and the sheet both lower R0: +0.995%, against
+about 0.81% that a bank error of 1% needs at the low end, so the reach holds
+with a thin margin. With ss and ff whole it is +34.8% and +7.97%. The figures
+were typed from the CSV that make match-steps wrote on 2026-12-26.
 
 6 Threshold correction (make ptat-sweep)
 ========================================
 
-The ptat block sinks its current from the divider, with VREF = 0.600 V
+The ptat block sinks its current at the divider tap, with VREF = 0.600 V
 through 500 ohm, as in the macro. Vc = a VREF - VTH is taken from two
-operating points, one with ptat on and one with it off. The sink's Vds is
-the voltage of its drain node, ten units above the tap. A transient starts a
+operating points, one with ptat on and one with it off. A transient starts a
 second copy on a 5 us supply ramp with RUN tied to its supply, and takes RUN
-of the first copy low from 20 to 22 us. Its settling time is the last time
-that Vc leaves a 1% band about the ramped copy's settled value. The limits are
-a sink Vds of at least 4.5 VT at 85 C, Vc within 3% of its value at tt over
-process, within 1.5% of its 1.8 V value over supply, a sigma under 1.5%, and
-a start-up of 0.5 us. The table below gives the extremes of the 27 cases
-(three corners, three supplies, three temperatures), typed from the CSV that
-make ptat-sweep wrote on 2026-12-25 for the start-up of the threshold design
-notes, section 2.6.
+of the first copy low and high again. The settling time is the last time
+that Vc leaves a 1% band about its settled value. The limits are a sink Vds
+of at least 4.5 VT at 85 C, Vc within 3% of its value at tt over process,
+within 1.5% of its 1.8 V value over supply, and a sigma under 1.5%; the
+start-up budget is 0.5 us, and the frequency windows of the benches need Vc
+settled about 2.5 us after RUN rises. The table below gives the extremes of
+the 27 cases (three corners, three supplies, three temperatures), typed from
+the CSV that make ptat-sweep wrote on 2026-12-26 for revision 4.
 
 ==============================  ===================  ==============================
 Figure                          Range                Cases of the ends
 ==============================  ===================  ==============================
-Vc at 27 C                      26.39 to 26.91 mV    ss 1.62 V, ff 1.98 V
-Vc at -40 C                     21.22 to 21.80 mV    ss 1.62 V, ff 1.98 V
-Vc at 85 C                      31.15 to 31.65 mV    ss 1.62 V, ff 1.98 V
-Vc against tt, process          -0.40% to +0.65%     ss -40 C 1.62 V, ff -40 C 1.62 V
-Vc against 1.8 V, supply        -0.93% to +0.91%     ss -40 C 1.62 V and 1.98 V
-sink Vds                        6.44 to 10.68 VT     ff 85 C 1.98 V, ss -40 C 1.62 V
-VREF load (divider and sink)    12.03 to 16.03 uA    ss 85 C 1.62 V, ff -40 C 1.98 V
-ptat supply current             5.07 to 9.69 uA      ss -40 C 1.62 V, ff 85 C 1.98 V
-Vc within 1% after RUN rises    1.43 to 2.35 us      ff 85 C 1.98 V, ss -40 C 1.62 V
-Vc overshoot after RUN rises    0 to 2.15%           ss -40 C 1.62 V, ff 27 C 1.98 V
-Vc reaches 99%, from the ramp   4.75 to 7.53 us      ff 85 C 1.98 V, ss -40 C 1.62 V
-Vc overshoot on the ramp        0 to 5.54%           1.62 V cases, ff 85 C 1.98 V
+Vc at 27 C                      68.39 to 70.53 mV    ss 1.62 V, ff 1.98 V
+Vc at -40 C                     53.78 to 55.74 mV    ss 1.62 V, ff 1.98 V
+Vc at 85 C                      81.72 to 83.99 mV    ss 1.62 V, ff 1.98 V
+Vc against tt, process          -1.13% to +1.37%     ss -40 C 1.62 V, ff -40 C 1.62 V
+Vc against 1.8 V, supply        -0.71% to +0.60%     ss -40 C 1.62 V and 1.98 V
+sink Vds                        12.2 to 20.4 VT      ff 85 C 1.98 V, ss -40 C 1.62 V
+VREF load (divider and sink)    7.68 to 11.18 uA     ss -40 C 1.62 V, ff 85 C 1.98 V
+ptat supply current             6.38 to 12.46 uA     ss -40 C 1.62 V, ff 85 C 1.98 V
+Vc within 1% after RUN rises    0.98 to 2.33 us      ff -40 C 1.98 V, ss -40 C 1.62 V
+Vc overshoot after RUN rises    0 to 0.00002%        no overshoot
+Vc within 1%, from the ramp     4.55 to 6.92 us      ff 85 C 1.98 V, ss -40 C 1.62 V
+Vc overshoot on the ramp        0 to 1.31%           ff 85 C 1.98 V
+VTH noise at the tap            42.9 to 58.8 uV rms  ss -40 C 1.62 V, ff 85 C 1.98 V
 ==============================  ===================  ==============================
 
 The 40 samples of tt_mm at 1.8 V and 27 C (seeds 1 to 40) give Vc a mean of
-26.57 mV and a sigma of 1.454%. Every static limit is met. Vc rises 46% from
--40 C to 85 C while absolute temperature rises 54%, and x = Vc/VTH is about
-0.18 at 27 C. The start-up is not. Vc settles within 1% in 1.43 to 2.35 us
-and overshoots by at most 5.5%, against a budget of 0.5 us, which this
-circuit cannot reach within its sigma and supply limits (threshold design
-notes, section 2.3). The first cut settled in 3.04 to 8.42 us and overshot
-by up to 158%. The frequency benches now take their figures from 3.5 us
-after enable, and the start-up budget is listed as unmet in signoff/pending.
-The crossings of section 7 were run on the first cut's ptat and were not run
-again.
+69.48 mV and a sigma of 1.303%. Every static limit is met, and x = Vc/VTH is
+0.175 at 27 C. Vc rises 52% from -40 C to 85 C while absolute temperature
+rises 54%. The start-up budget of 0.5 us is not met (0.98 to 2.33 us), and
+neither is the VTH noise of about 33 uV (42.9 to 58.8 uV), both listed in
+signoff/pending with the attempts in the threshold design notes, section 3.
 
 7 Crossings of the ranges (make crossings)
 ==========================================

@@ -381,4 +381,11 @@ The smallest margins of the other branches are unchanged by this revision
     cascode gate sits the bias unit's 2.5 uA times 300 kohm below VDD, so
     the unit's current mismatch (a W = 1 um, L = 2 um nfet_01v8) moves it by
     about 6% of 0.75 V. A larger sink unit, or a cascode bias from a replica
-    of the degenerated source, would remove it. This was not changed here.
+    of the degenerated source, would remove it. One attempt replaced the
+    sink unit by 16 units, four strings of four in series, for a quarter of
+    its spread. The strings carried less than one unit's current, because
+    the upper devices of each string see body effect, so the cascode gate
+    rose and the nominal source margin at ss fell from 37 mV to -14 mV
+    (mirror bench at ss, one run). It was not kept, and the spread stands
+    as an open item in signoff/pending. No row is taken over mismatch at ss,
+    so no row shows it.

@@ -107,3 +107,21 @@ the same point with a gain of 8.4.
     no preferred state. The latch is cleared while TRIM is low, and the
     testbench starts in run mode and enters trim mode at 0.2 us. Benches of
     the whole macro must start the same way.
+
+3.5 Latch pair below threshold at ss with the bias block
+    With the preamplifier and StrongARM fed by the bias block (sa bench, in
+    place of ideal 2.5 uA units), the preamplifier's 150 kohm loads put its
+    output common mode near 0.5 V at ss, -40 C, 1.62 V, below the latch
+    pair's NMOS threshold. The latch then resolved only with about 4 mV at
+    its input and kept its last decision against -4 mV, so the sa bench's
+    delay steps found no edge at ss. The loads are now 2 x 35 kohm a side
+    into one shared NMOS diode (W = 64 um, L = 1 um), which sets the common
+    mode one NMOS Vgs up and so tracks the latch pair's threshold, and keeps
+    the pair above in saturation at ff, 85 C. The differential gain fell, so
+    the offset sigma rose from 0.49 to 0.77 mV at tt (40 samples). A version
+    with 2 x 25 kohm and a W = 16 um diode gave 0.94 mV, and one with
+    2 x 45 kohm and W = 128 um gave 0.70 mV with a systematic trip of
+    0.50 mV at ff, where the pair begins to lose its Vsd, so the middle one
+    was kept. The trim bench then gave codes 62, 97 and 22 with bank errors of
+    0.269, 0.233 and 0.131% at tt, ss and ff, as before (signoff sim trim
+    at each corner).

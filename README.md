@@ -96,12 +96,12 @@ built-in `read_slang`, OpenROAD with the stock OpenROAD flow scripts under
 |---|---|
 | `make sim` | synthesizes the controller, runs the whole macro at tt with code 64 and prints its frequency; plots CLK and the ramps to `doc/figures/clock_tt.png` |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make comp-sweep` | comparator delay and trip at three supplies, temperatures and corners |
+| `make comp-sweep` | comparator delay, trip and kick on VTH in the running loop at three supplies, temperatures and corners |
 | `make divider-corners` | divider ratio at every corner and temperature |
 | `make bias-sweep` | the bias block's currents and settling with the macro's gate load, at three corners, supplies and temperatures |
 | `make ptat-sweep` | Vc, the sink's Vds and ptat's start-up with the divider as load, at three corners, supplies and temperatures, and Vc's sigma from 40 samples |
 | `make trim-rext` | trim at tt with REXT open and shorted (TRIM_FAIL expected) |
-| `make match-steps` | largest bank step over all codes at ss and ff |
+| `make match-steps` | largest bank step over all codes at ss and ff, and the trim's reach at code 0 with ss transistors and low resistors |
 | `make crossings` | each block's shortest bench, and the trimmed macro, at four crossings of the corners, supplies, temperatures and passives |
 | `make slow-ramp` | the macro's start-up from a 100 us supply ramp with EN tied to the supply, at ss and -40 C |
 | `make layout` | draws the bank and replica array in Magic (`build/layout/array.gds`) and plots it to `doc/figures/array_layout.png` |

@@ -17,53 +17,58 @@ again.
 =============================================
 
 The comparator runs in the oscillator loop of benches/blocks/comp_td.sp. It is
-biased by the bias block, its input is charged by the mirror's current into
-the core's capacitor, and VTH comes from the divider with its ptat sink. td
-runs from C1 crossing the live VTH to TRIP1 at half supply, and td_loop on to
-the core's reset driver. The trip is taken by a third copy on a slow
-0.02 mV/ns ramp, and idd is the comparator's mean supply current over one
-period. The budget is 6 ns for td_loop and 0.35 ns of td movement over
-supply. The bench's core has its default side of 36.5 um (2.7 pF), 4% under
-the top cell's. The table below is from the comparator of the first cut,
-which is the one kept (the oscillator core design notes, section 3).
+biased by the bias block, its input is charged by the mirror's caps units at
+code 64 into the core's capacitor (side 45.65 um, about 15 uA and 3.3 mV/ns),
+and VTH comes from the divider with its ptat sink. td runs from C1 crossing
+the live VTH to TRIP1 at half supply, and td_loop on to the core's reset
+driver. The trip is taken by a third copy on a slow 0.02 mV/ns ramp about
+0.40 V, the kick is the step of VTH at the crossing, and idd is the
+comparator's mean supply current over one period. The budget is 6 ns for
+td_loop and 0.35 ns of td_loop movement from 1.62 to 1.98 V. The table below
+was typed from the CSV that make comp-sweep wrote on 2026-12-26 for revision
+4, with the comparator kept (attempt 8 of the oscillator core design notes,
+section 5).
 
-========  ======  ======  =====  =======  ======  =======
-Corner    VDD     Temp    td     td_loop  trip    idd
-          (V)     (C)     (ns)   (ns)     (mV)    (uA)
-========  ======  ======  =====  =======  ======  =======
-tt        1.62    -40     6.99   7.39      -0.09     32.3
-tt        1.62    27      6.58   6.95      -0.17     39.3
-tt        1.62    85      6.07   6.43      -0.49     42.8
-tt        1.80    -40     6.90   7.19       0.11     33.9
-tt        1.80    27      6.43   6.74      -0.14     40.9
-tt        1.80    85      5.95   6.24      -0.51     44.3
-tt        1.98    -40     6.84   7.06       0.11     34.9
-tt        1.98    27      6.19   6.38      -0.14     42.1
-tt        1.98    85      5.78   6.00      -0.53     45.6
-ss        1.62    -40     8.37   8.88      -0.14     27.8
-ss        1.62    27      7.87   8.31      -0.19     33.7
-ss        1.62    85      7.44   7.87      -0.39     36.5
-ss        1.80    -40     8.20   8.57       0.01     29.0
-ss        1.80    27      7.67   8.05      -0.17     34.9
-ss        1.80    85      7.26   7.72      -0.39     37.7
-ss        1.98    -40     8.02   8.32       0.01     29.9
-ss        1.98    27      7.43   7.74      -0.17     35.9
-ss        1.98    85      7.09   7.47      -0.41     38.7
-ff        1.62    -40     5.71   6.02      -0.13     39.2
-ff        1.62    27      5.21   5.49      -0.30     48.0
-ff        1.62    85      4.56   4.89      -0.80     52.5
-ff        1.80    -40     5.56   5.77       0.14     41.5
-ff        1.80    27      5.03   5.23      -0.22     50.5
-ff        1.80    85      4.30   4.64      -0.85     54.7
-ff        1.98    -40     5.41   5.58       0.14     42.9
-ff        1.98    27      4.91   5.10      -0.25     52.0
-ff        1.98    85      4.03   4.21      -0.95     56.5
-========  ======  ======  =====  =======  ======  =======
+========  ======  ======  =====  =======  ======  ======  =======
+Corner    VDD     Temp    td     td_loop  trip    kick    idd
+          (V)     (C)     (ns)   (ns)     (mV)    (mV)    (uA)
+========  ======  ======  =====  =======  ======  ======  =======
+tt        1.62    -40     6.33   7.22      -0.79    0.23     21.5
+tt        1.62    27      6.40   7.25      -1.83    0.39     26.6
+tt        1.62    85      5.96   6.81      -3.74    0.55     29.9
+tt        1.80    -40     6.19   6.85      -0.69    0.22     22.1
+tt        1.80    27      6.33   7.01      -1.58    0.38     27.4
+tt        1.80    85      6.01   6.74      -3.22    0.54     30.7
+tt        1.98    -40     6.07   6.61      -0.61    0.21     22.7
+tt        1.98    27      6.27   6.76      -1.40    0.37     28.0
+tt        1.98    85      6.03   6.56      -2.80    0.53     31.4
+ss        1.62    -40     7.26   8.45      -0.34    0.18     18.5
+ss        1.62    27      7.49   8.65      -0.82    0.31     22.8
+ss        1.62    85      7.54   8.60      -1.62    0.44     25.6
+ss        1.80    -40     7.08   7.91      -0.31    0.17     19.1
+ss        1.80    27      7.36   8.29      -0.73    0.30     23.5
+ss        1.80    85      7.45   8.29      -1.45    0.43     26.3
+ss        1.98    -40     6.95   7.63      -0.28    0.17     19.6
+ss        1.98    27      7.25   7.96      -0.66    0.29     24.0
+ss        1.98    85      7.39   8.09      -1.31    0.42     26.8
+ff        1.62    -40     5.32   6.08      -1.94    0.31     26.2
+ff        1.62    27      5.04   5.66      -3.90    0.53     32.7
+ff        1.62    85      3.58   4.26      -8.93    0.72     36.7
+ff        1.80    -40     5.23   5.71      -1.68    0.30     27.1
+ff        1.80    27      5.07   5.66      -3.37    0.52     33.8
+ff        1.80    85      3.88   4.47      -7.59    0.71     37.8
+ff        1.98    -40     5.18   5.66      -1.47    0.29     27.8
+ff        1.98    27      5.08   5.59      -2.97    0.50     34.6
+ff        1.98    85      4.07   4.59      -6.71    0.69     38.7
+========  ======  ======  =====  =======  ======  ======  =======
 
-td_loop is 4.22 to 8.88 ns and over 6 ns in 18 of the 27 cases (all of ss,
-eight of tt and one of ff), which is listed in signoff/pending. td moves at
-most 0.53 ns from 1.62 to 1.98 V (ff, 85 C), and it is over its 0.35 ns
-budget there and at tt and ss, 27 C (0.39 and 0.44 ns). The static trip stays within -0.95 to +0.14 mV.
+td_loop is 4.26 to 8.66 ns and over 6 ns in 19 of the 27 cases (every tt and
+ss case and ff at 1.62 V, -40 C), which is listed in signoff/pending with the
+attempts. From 1.62 to 1.98 V it moves by -0.82 to +0.34 ns, over its
+0.35 ns budget at every ss temperature, at tt at -40 and 27 C, and at ff at
+-40 C. The static
+trip is -8.93 to -0.28 mV, largest at ff, 85 C (oscillator core design notes,
+section 5.9), and the kick on VTH 0.17 to 0.72 mV a trip.
 
 3 Divider ratio (make divider-corners)
 ======================================
@@ -149,7 +154,7 @@ VTH noise at the tap            42.9 to 58.8 uV rms  ss -40 C 1.62 V, ff 85 C 1.
 ==============================  ===================  ==============================
 
 The 40 samples of tt_mm at 1.8 V and 27 C (seeds 1 to 40) give Vc a mean of
-69.48 mV and a sigma of 1.303%. Every static limit is met, and x = Vc/VTH is
+69.60 mV and a sigma of 1.250%. Every static limit is met, and x = Vc/VTH is
 0.175 at 27 C. Vc rises 52% from -40 C to 85 C while absolute temperature
 rises 54%. The start-up budget of 0.5 us is not met (0.98 to 2.33 us), and
 neither is the VTH noise of about 33 uV (42.9 to 58.8 uV), both listed in
@@ -173,43 +178,43 @@ ff_passives_high    ff           1.98 V  85 C    high (ss)
 ==================  ===========  ======  ======  =================
 
 The freq bench trims at 27 C and 1.8 V and then runs the code found at both
-supply and temperature ends with each MIM redrawn to its typical capacitance.
-The capacitor side was 37.25 um in these runs, 0.27% over the final top
-cell's, which lowers each frequency by about 0.5%. The main figures of each
-case are given below (schematic level, build/sweeps/crossings.csv).
+supply and temperature ends with each MIM redrawn to its typical capacitance,
+and each of its windows shows Vc settled. The main figures of each case are
+given below (schematic level, typed from build/sweeps/crossings.csv, which
+make crossings wrote on 2026-12-26 for revision 4 with the comparator and
+StrongARM kept). The mirror's margins are taken with the capacitor held at
+VTH + 30 mV through the core's steering switch.
 
 ====================================  ============  ============  ===============  ================
 Figure                                ss_cold_low   ff_hot_low    ss_passives_low  ff_passives_high
 ====================================  ============  ============  ===============  ================
-OTA phase margin, worst (deg)         72.5          62.2          74.6             65.9
-OTA tail above saturation (V)         0.166         0.385         0.103            0.832
-OTA pair above saturation (V)         0.524         0.187         0.514            0.204
-mirror source margin (mV)             41.3          168.0         34.6             244.7
-mirror cascode margin (mV)            239.2         27.9          159.4            399.6
-bank largest and smallest step (%)    0.325, 0.230  0.324, 0.230  0.325, 0.230     0.325, 0.230
-StrongARM delay, fall and rise (ns)   2.33, 2.56    1.80, 1.92    114.6, 115.6     0.52, 0.60
-comparator td_loop (ns)               8.88          4.90          6.23             6.14
-Vc (mV)                               21.31         31.02         21.65            31.03
-ptat sink Vds (mV)                    214.4         199.7         213.1            200.5
-Vc overshoot after RUN (%)            none          none          none             46.5
-Vc within 1% after RUN (us)           6.65          7.06          6.89             4.72
-trim code at 27 C, 1.8 V              103           20            0                127
-frequency, four ends (MHz)            3.910-3.979   3.955-3.987   3.923-4.013      3.902-3.943
+OTA phase margin, worst (deg)         72.7          62.3          74.8             66.1
+OTA tail above saturation (V)         0.163         0.383         0.100            0.829
+OTA pair above saturation (V)         0.526         0.189         0.517            0.206
+mirror source margin (mV)             34.7          161.7         31.4             239.1
+mirror cascode margin (mV)            264.9         23.5          190.9            395.3
+ICHG with the cap at VTH + 30 mV (V)  0.737         0.491         0.756            0.478
+bank largest and smallest step (%)    0.357, 0.246  0.356, 0.246  0.357, 0.246     0.356, 0.246
+StrongARM delay, fall and rise (ns)   0.95, 1.17    0.56, 0.69    0.79, 1.01       0.54, 0.62
+comparator td_loop (ns)               8.45          4.26          6.47             2.83
+comparator static trip (mV)           -0.34         -8.93         -0.33            -14.65
+Vc (mV)                               53.78         83.31         54.41            83.64
+ptat sink Vds (mV)                    409.3         376.3         407.6            377.0
+Vc within 1% after RUN (us)           2.33          1.50          1.71             1.78
+trim code at 27 C, 1.8 V              97            22            2                123
+frequency, four ends (MHz)            3.918-3.954   4.000-4.064   3.962-3.994      3.948-4.126
 ====================================  ============  ============  ===============  ================
 
-Every block works at every crossing and every frequency is within 3.72 to
-4.28 MHz. Three findings are listed in signoff/pending. The trim ends on a
-rail at two crossings (code 0 with ss transistors and low resistors, code
-127 with ff transistors and high resistors), where TRIM_FAIL would be raised
-although the frequency is in range. The StrongARM takes 115 ns to decide at
-ss_passives_low, against about 2 ns elsewhere, which still fits in half a
-TRIM_CLK period. ptat's Vc overshoots by 46% at ff_passives_high before it
-settles. The OTA tail margin of 0.103 V at ss_passives_low is the lowest
-found and is part of the OTA headroom item of the pending list.
-
-These runs were made on the first bank. Its reach was then widened
-(integration design notes, section 2.9), where the two trims that ended on a
-rail were run again on the new bank. The other figures were not run again.
+Every block works at every crossing, every frequency is within 3.72 to
+4.28 MHz, and no trim ends on a rail. The comparator's static trip reaches
+-14.65 mV with ff transistors, high resistors and 85 C, where its clamp and
+second stage move the trip most (oscillator core design notes, section 5.9);
+the frequency there is still 3.6% inside the limit. The OTA tail margin of
+0.100 V at ss_passives_low is still the lowest found and stays in the
+pending list with the OTA headroom item. The mirror's smallest margins are
+23.5 mV (cascode, ff_hot_low) and 31.4 mV (source, ss_passives_low). The
+StrongARM, with its revision 4 loads, decides in about 1 ns at every
+crossing, against 115 ns at ss_passives_low before.
 
 8 Start-up from a slow supply ramp (make slow-ramp)
 ===================================================

@@ -57,15 +57,18 @@ echo c_ratio = $&ratio
 
 
 def mm_header(folder, seed):
-    """tt_mm models, with the seed in .spiceinit since agauss is drawn on reading."""
+    """tt_mm models, with the seed as an option ahead of the library.
+
+    A setseed line in .spiceinit left the draws different from run to run,
+    while .option seed repeats them.
+    """
     text = header_text("tt", 1.8, 27)
     if text.count("sky130.lib.spice tt\n") != 1:
         raise RuntimeError("no single tt library line to replace")
     header = folder / "header.spice"
-    header.write_text(text.replace("sky130.lib.spice tt\n", "sky130.lib.spice tt_mm\n"))
+    header.write_text(f".option seed={seed}\n"
+                      + text.replace("sky130.lib.spice tt\n", "sky130.lib.spice tt_mm\n"))
     write_spiceinit(folder)
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write(f"setseed {seed}\n")
     return header
 
 

@@ -151,14 +151,15 @@ def ptat_sample(seed):
     folder = OUT / "ptat_mm" / f"sample_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    # agauss is drawn while the deck is read, so the seed goes in .spiceinit.
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write(f"setseed {seed}\n")
     path = block_deck(PTAT_DECK, "tt", 1.8, 27, folder)
     text = path.read_text()
     if text.count("sky130.lib.spice tt\n") != 1:
         raise RuntimeError(f"{path}: no single tt library line to replace")
-    path.write_text(text.replace("sky130.lib.spice tt\n", "sky130.lib.spice tt_mm\n"))
+    # agauss is drawn while the deck is read; .option seed repeats the draws,
+    # where a setseed line in .spiceinit did not.
+    title, body = text.split("\n", 1)
+    body = body.replace("sky130.lib.spice tt\n", "sky130.lib.spice tt_mm\n")
+    path.write_text(f"{title}\n.option seed={seed}\n{body}")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                             capture_output=True, text=True)
     return (printed(result.stdout, ["vc_mv"])["vc_mv"] if result.returncode == 0

@@ -212,3 +212,13 @@ bringing the blocks together, and each note gives the cause and the fix.
     the EN drops gave 14.1%, so both cases can fail. The revision 3 latch in
     the revision 4 macro gave 50.8% in the charged case and 19.7% at the EN
     drops.
+
+2.14 Mismatch draws not repeated from their seeds
+    make mismatch and the 40 samples of make ptat-sweep put each sample's
+    seed in its folder's .spiceinit as setseed. The same loop sample run
+    twice gave k = 0.25127 and 0.24955 and an OTA offset of -0.46 and
+    -1.87 mV, so the draws did not follow the seed, and two runs of make
+    mismatch gave different sigmas for a, Vc, k and the OTA offset. The seed
+    is now an .option seed line ahead of the model library in each sample's
+    deck, which gave the same draw twice and a different one for another
+    seed, and both targets were run again.

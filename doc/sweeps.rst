@@ -102,9 +102,10 @@ make noise in .noise.
 4 Trim with REXT open and shorted (make trim-rext)
 ==================================================
 
-The whole macro is trimmed at tt, 1.8 V, 27 C with the synthesized
+The whole macro of revision 4 is trimmed at tt, 1.8 V, 27 C with the synthesized
 controller. With REXT open the search ends at code 0, and with REXT shorted
-to VSS at code 127, and TRIM_FAIL is high in both cases.
+to VSS at code 127, and TRIM_FAIL is high in both cases (make trim-rext,
+2026-12-26).
 
 5 Bank steps at the poly CD extremes (make match-steps)
 =======================================================
@@ -225,7 +226,8 @@ the kit's ss resistor and capacitor corner. The first full-swing cycle ends
 at 90.0 us, within 1 ns of the supply reaching 90% of its final value, and the
 frequency from 103 to 110 us is 3.256 MHz (the capacitors are not redrawn to
 their typical value in this run). The bias and ptat start-up on a slow ramp
-is met.
+is met. This run was made on revision 3 (the 150 mV threshold) and was not
+made again for revision 4.
 
 9 Bias start-up (make bias-sweep)
 =================================
@@ -240,6 +242,8 @@ with ON tied to its supply, from the supply reaching 90% of its final
 value. The budget is 0.5 us to 1% after ON and after the ramp. The table
 below is from make bias-sweep on the kept bias (section 2.13 of those
 notes), whose PB diode is three units. idd is the bias's own supply current.
+The bias block is unchanged in revision 4, and this sweep was not run again,
+so its gate loads are revision 3's.
 
 ========  ======  ======  =======  =======  ======  ======  ======  ======  ======  =======  =======
 Corner    VDD     Temp    PB unit  NB unit  idd     PB 10%  PB 1%   NB 10%  NB 1%   PB ramp  NB ramp

@@ -70,12 +70,11 @@ Run: `signoff run signoff/comrel.toml` in the CI run on a clean clone of commit 
 | comp_offset | at most 1.0 mV, sigma of 40 | 1.983811 mV at tt, sigma of 40 samples | missed | schematic |
 <!-- end results -->
 
-One `make sim` run at tt (5.5 us of the whole macro on its schematics with
-Gear integration, the controller co-simulated) took 89 CPU seconds, a rate of
-0.062 simulated microseconds per CPU second. In the CI run above (commit
-a3bfb58), `signoff run signoff/comrel.toml` took 1795 s of wall time on
-8 cores, inside a CI run of 31 min 45 s, over the 30 minutes aimed at; it is
-listed in `signoff/pending`.
+One `make sim` run at tt (4.4 us of the whole macro on its schematics with
+Gear integration, the controller co-simulated) took 39 CPU seconds and gave
+4.007 MHz at code 64, a rate of 0.11 simulated microseconds per CPU second.
+
+CI_TIME_PLACEHOLDER
 
 ## 2 Sign-off
 

@@ -75,20 +75,25 @@ def case_windows(table, vdd):
             "brownout": (BROWNOUT, valid[1]), "pulse": (PULSE, PULSE_END)}
 
 
-def case_phases(time, clk, vdd, windows, excluded):
+def case_phases(time, clk, supply, vdd, windows, excluded):
     """Clock phases by case, each taken by the case in whose window it ends.
 
     A phase that holds an excluded instant is dropped: the charge forced onto
-    the running capacitor ends that phase early by itself.
+    the running capacitor ends that phase early by itself. So is a phase that
+    begins or ends with the supply below 90% of its value, where CLK follows
+    a collapsing supply through its mid level and no logic downstream runs.
     """
     rises = measure.crossings(time, clk, 0.5 * vdd, rising=True)
     falls = measure.crossings(time, clk, 0.5 * vdd, rising=False)
     edges = np.sort(np.concatenate([rises, falls]))
     starts = sorted(start for start, _ in windows.values())
     edges = edges[edges >= starts[0]]
+    valid = np.interp(edges, time, supply) >= 0.9 * vdd
     by_case = {case: [] for case in windows}
-    for begin, end in zip(edges[:-1], edges[1:]):
+    for index, (begin, end) in enumerate(zip(edges[:-1], edges[1:])):
         if any(begin < instant < end for instant in excluded):
+            continue
+        if not (valid[index] and valid[index + 1]):
             continue
         for case, (start, _) in windows.items():
             later = [other for other in starts if other > start]
@@ -127,7 +132,7 @@ def figures(table, vdd):
     half = 0.5 * period
     out.append(("settled_half_period_ns", 1e9 * half))
 
-    phases = case_phases(time, clk, vdd, windows, excluded=[CHARGED])
+    phases = case_phases(time, clk, table["v(vdd)"], vdd, windows, excluded=[CHARGED])
     starts = sorted(start for start, _ in windows.values()) + [time[-1]]
     for case, (start, origin) in windows.items():
         delay = measure.first_full_cycle(time, clk, vdd, origin)

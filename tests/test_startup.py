@@ -78,6 +78,15 @@ def test_a_runt_is_found_in_its_own_case():
     assert min(values(startup.figures(table, 1.8), "phase_pct")) < 40.0
 
 
+def test_a_glitch_while_the_supply_collapses_is_left_out():
+    # a 3 ns pulse at 16.1 us, with the supply falling through 1.4 V, and the
+    # same pulse at 19.01 us with the supply valid
+    table = start_table(runts=[(16.1e-6, 16.103e-6)])
+    assert min(values(startup.figures(table, 1.8), "phase_pct")) > 99.0
+    table = start_table(runts=[(19.01e-6, 19.013e-6)])
+    assert min(values(startup.figures(table, 1.8), "phase_pct")) < 3.0
+
+
 def test_the_phase_cut_by_the_forced_charge_is_left_out():
     # the low phase in progress ends at 14.51 us, after the charge, and the
     # clock runs on from there

@@ -32,11 +32,17 @@ Vthr   thr 0 {vth}
 Xcore1 vdd 0 0 high 0 c1 c2 trip1 0 clk1 0 enq1 core side={side}
 
 * ---------------------------------------------------------------- ramp node capacitance
-* A source holds C1 of a third copy at each point of the ramp; its AC current
-* gives the capacitance of the MIM, the switches and the comparator input.
+* A source holds C1 of a third copy at each point of the ramp while the core
+* charges it, as in run mode: the latch is started on C1, so its steering
+* switch is on and its reset switch off, and a 15 uA source stands in for the
+* caps units on ICHG. The AC current gives the capacitance of the MIM, both
+* switches, the ICHG node and the comparator input. The latch's set input is
+* held low, so the comparator's trip at VTH cannot move it.
 Vramp  r1 0 dc 0 ac 1
 Xcmp2  vdd 0 on r1 thr trip2 pb comp
-Xcore2 vdd 0 0 high 0 r1 r2 trip2 0 clk2 0 enq2 core side={side}
+Ichg2  vdd ichg2 15u
+Xcore2 vdd 0 high 0 ichg2 r1 r2 0 0 clk2 high enq2 core side={side}
+.nodeset v(xcore2.q)=0 v(xcore2.qb)={vdd}
 
 .control
 set num_threads=1

@@ -213,6 +213,14 @@ bringing the blocks together, and each note gives the cause and the fix.
     the revision 4 macro gave 50.8% in the charged case and 19.7% at the EN
     drops.
 
+    In the first CI run of revision 4 the brown-out case at ff gave a phase
+    of 2.8 ns: as the supply fell from 1.98 V through 1.08 V in 0.2 us, CLK,
+    still high, followed it down through its mid level and back (startup
+    bench, ff). No logic downstream runs there, so a phase is now judged only
+    where the supply is above 90% of its value at both of its edges, the
+    level from which the bench counts the supply as valid. The forced-charge
+    and EN cases are untouched by this.
+
 2.14 Mismatch draws not repeated from their seeds
     make mismatch and the 40 samples of make ptat-sweep put each sample's
     seed in its folder's .spiceinit as setseed. The same loop sample run

@@ -46,3 +46,15 @@ filtered by the second stage before the decision.
     from the same loop run at the corner, and the prediction at tt came
     within 0.19% of the macro (model bench run by hand at tt with the code
     found, 62).
+
+2.2 Ramp capacitance read with the core in reset
+    With the revision 4 comparator the model ran 1.19% under the macro at ss
+    (3.496 against 3.538 MHz, first CI run of revision 4), 0.38% under at tt
+    and 0.12% over at ff. Its ramp capacitance came from a copy of the core
+    held in reset, where the reset switch is on, the steering switch off and
+    ICHG does not follow the capacitor. The deck now holds the latch on C1
+    with RUN high, so the steering switch is on and the reset switch off, and
+    a 15 uA source stands in for the caps units on ICHG. The capacitance at
+    ss fell from 4.98 to 4.90 pF, and the model then gave +0.34% at ss and
+    +0.71% at tt (model bench at each corner). The mirror's cascode drain on
+    ICHG is not in the deck, which is one reason the model still reads high.

@@ -131,38 +131,40 @@ with their reasons in section 11.
 
 .. generated: run, by scripts/results.py from the run named above
 
-Run: ``signoff run signoff/comrel.toml`` in the CI run on a clean clone of commit a3bfb58, 2026-12-25 23:25 UTC (verdict SIGNOFF OPEN).
+Run: ``signoff run signoff/comrel.toml`` in the CI run on a clean clone of commit 88fc08d, 2026-12-26 05:06 UTC (verdict SIGNOFF OPEN).
 
 .. end run
 
 .. generated: specification, by scripts/results.py from the run named above
 
-===================  ===========================  ============  =======  ========================  =======  ============================================
-Row                  Limit                        Worst figure  Margin   Where                     Status   Source
-===================  ===========================  ============  =======  ========================  =======  ============================================
-trim_error           -1.0 to 1.0 %                0.269 %       0.731    tt temp=27                met      schematic, array extracted
-replica_match        -0.7 to 0.7 %, 3sigma of 40  0.2746 %      0.4254   tt, 3sigma of 40 samples  met      schematic, array extracted
-freq_trimmed         3.72 to 4.28 MHz             3.957 MHz     0.237    ss                        met      schematic, array extracted
-drift                -2.5 to 2.5 %                -0.6405 %     1.86     tt                        met      schematic, array extracted
-supply               at most 1.0 %                0.3075 %      0.6925   ff                        met      schematic, array extracted
-startup              at most 5.0 us               0.6148 us     4.385    ss                        met      schematic, array extracted
-idd                  at most 200.0 uA             175.6 uA      24.35    tt                        met      schematic, array extracted
-ota_phase_margin     at least 55.0 deg            58.3 deg      3.299    ff                        met      schematic, array extracted
-sa_offset            at most 1.0 mV, sigma of 40  0.4874 mV     0.5126   tt, sigma of 40 samples   met      schematic
-function_typical     3.72 to 4.28 MHz             4.015 MHz     0.265    tt                        met      schematic, array extracted
-function_corners     40.0 to 60.0 %               49.82 %       9.818    ss                        met      schematic, array extracted
-model_agreement      -1.0 to 1.0 %                0.3969 %      0.6031   ff                        met      model and macro (schematic, array extracted)
-logic_bench          at most 0 count              0 count       0        tt                        met      RTL and synthesized netlist in Icarus
-flow_violations      at most 0 count              0 count       0        tt                        met      routed controller in OpenROAD
-flow_setup_slack     at least 0.0 ns              198.4 ns      198.4    tt                        met      routed controller in OpenROAD
-flow_hold_slack      at least 0.0 ns              0.226 ns      0.226    tt                        met      routed controller in OpenROAD
-jitter               at most 50.0 ps              173.8 ps      -123.8   ss                        stretch  model (schematic, array extracted)
-yield                at least 95.0 %              93.5 %        -1.5     tt                        stretch  model (schematic, array extracted)
-rext_mirror_match    at most 0.3 %, sigma of 40   0.1697 %      0.1303   tt, sigma of 40 samples   met      schematic, array extracted
-freq_crossed_sheets  3.72 to 4.28 MHz             4.016 MHz     0.2635   tt                        met      schematic, array extracted
-k_match              at most 0.5 %, sigma of 40   0.3221 %      0.1779   tt, sigma of 40 samples   met      schematic, array extracted
-comp_offset          at most 1.0 mV, sigma of 40  1.984 mV      -0.9838  tt, sigma of 40 samples   not met  schematic
-===================  ===========================  ============  =======  ========================  =======  ============================================
+===================  ===========================  ============  ======  ========================  =======  ============================================
+Row                  Limit                        Worst figure  Margin  Where                     Status   Source
+===================  ===========================  ============  ======  ========================  =======  ============================================
+trim_error           -1.0 to 1.0 %                0.269 %       0.731   tt temp=27                met      schematic, array extracted
+replica_match        -0.7 to 0.7 %, 3sigma of 40  0.2746 %      0.4254  tt, 3sigma of 40 samples  met      schematic, array extracted
+freq_trimmed         3.72 to 4.28 MHz             3.918 MHz     0.1981  ss                        met      schematic, array extracted
+drift                -2.5 to 2.5 %                -0.6233 %     1.877   ff                        met      schematic, array extracted
+supply               at most 1.0 %                0.7733 %      0.2267  ss                        met      schematic, array extracted
+startup              at most 5.0 us               0.647 us      4.353   ss                        met      schematic, array extracted
+idd                  at most 200.0 uA             162.9 uA      37.12   tt                        met      schematic, array extracted
+ota_phase_margin     at least 55.0 deg            58.13 deg     3.128   ff                        met      schematic, array extracted
+sa_offset            at most 1.0 mV, sigma of 40  0.7691 mV     0.2309  tt, sigma of 40 samples   met      schematic
+function_typical     3.72 to 4.28 MHz             4.007 MHz     0.273   tt                        met      schematic, array extracted
+function_corners     40.0 to 60.0 %               49.83 %       9.832   ss                        met      schematic, array extracted
+model_agreement      -1.0 to 1.0 %                0.71 %        0.29    tt                        met      model and macro (schematic, array extracted)
+logic_bench          at most 0 count              0 count       0       tt                        met      RTL and synthesized netlist in Icarus
+flow_violations      at most 0 count              0 count       0       tt                        met      routed controller in OpenROAD
+flow_setup_slack     at least 0.0 ns              198.4 ns      198.4   tt                        met      routed controller in OpenROAD
+flow_hold_slack      at least 0.0 ns              0.226 ns      0.226   tt                        met      routed controller in OpenROAD
+jitter               at most 50.0 ps              127 ps        -77     ff                        stretch  model (schematic, array extracted)
+yield                at least 95.0 %              100 %         5       tt                        stretch  model (schematic, array extracted)
+rext_mirror_match    at most 0.3 %, sigma of 40   0.1688 %      0.1312  tt, sigma of 40 samples   met      schematic, array extracted
+freq_crossed_sheets  3.72 to 4.28 MHz             3.969 MHz     0.249   tt                        met      schematic, array extracted
+k_match              at most 0.5 %, sigma of 40   0.2727 %      0.2273  tt, sigma of 40 samples   met      schematic, array extracted
+comp_offset          at most 1.0 mV, sigma of 40  2.206 mV      -1.206  tt, sigma of 40 samples   not met  schematic
+startup_phase        at least 40.0 %              76.67 %       36.67   ff                        met      schematic, array extracted
+comp_tail_headroom   at least 0.0 mV              195.7 mV      195.7   ss                        met      schematic
+===================  ===========================  ============  ======  ========================  =======  ============================================
 
 .. end specification
 
@@ -174,7 +176,8 @@ bench trims the macro at 27 C and runs each block at the corner with the code
 found: a and Vc from the divider loaded by ptat, k, Rrep and the OTA offset
 from the current loop in run mode, td and the comparators' kick on VTH from
 the comparator loop of the delay sweep, C as the ramp node's charge over
-voltage from 0 to VTH, and the trim error from the bank at the code found. It
+voltage from 0 to VTH with the core charging that capacitor (steering switch
+on, reset switch off), and the trim error from the bank at the code found. It
 then runs the whole macro with that code. The figures of each corner are
 given below, from the run named in section 5.
 
@@ -184,21 +187,21 @@ given below, from the run named in section 5.
 Figure                 tt        ss        ff
 =====================  ========  ========  =======
 trim code at 27 C      62        97        22
-a                      0.2875    0.2875    0.2875
-VREF at the pin (V)    0.5931    0.5939    0.5921
-Vc (mV)                26.63     21.22     31.65
-kick on VTH (mV)       2.485     2.672     2.364
-VTH (mV)               146.4     152.2     140.9
-k                      0.06129   0.06205   0.06079
-OTA offset (mV)        0.007061  -0.06238  0.08679
+a                      0.7831    0.7831    0.7831
+VREF at the pin (V)    0.5954    0.5962    0.5944
+Vc (mV)                69.47     53.78     83.99
+kick on VTH (mV)       0.3845    0.179     0.6784
+VTH (mV)               397.2     413.3     382.2
+k                      0.25      0.2497    0.25
+OTA offset (mV)        0.006781  -0.06279  0.08559
 trim error (%)         0.269     0.233     0.131
 Rrep (ohm)             10027     9740      10345
-charging current (uA)  3.625     3.783     3.48
-C, ramp node (pF)      2.928     3.234     2.646
-td (ns)                6.708     8.679     4.247
-model (MHz)            4.002     3.603     4.487
-transistors (MHz)      3.993     3.596     4.469
-error (%)              0.2311    0.1708    0.3969
+charging current (uA)  14.85     15.28     14.37
+C, ramp node (pF)      4.397     4.902     3.964
+td (ns)                6.93      8.264     4.455
+model (MHz)            4.014     3.55      4.549
+transistors (MHz)      3.985     3.538     4.527
+error (%)              0.71      0.338     0.5006
 =====================  ========  ========  =======
 
 .. end model
@@ -232,9 +235,9 @@ kit's MIM capacitor corners is given below.
 ==========  =================  ==============
 MIM corner  C, ramp node (pF)  f, model (MHz)
 ==========  =================  ==============
-low         2.61               4.462
-typical     2.928              4.002
-high        3.264              3.61
+low         3.92               4.472
+typical     4.397              4.014
+high        4.899              3.623
 ==========  =================  ==============
 
 .. end mim
@@ -259,17 +262,17 @@ below.
 ======================================  =====  =====  =====
 Figure                                  tt     ss     ff
 ======================================  =====  =====  =====
-ramp slope (mV/ns)                      1.238  1.17   1.315
-comparator noise (uV rms)               94.36  111.6  116.5
-kT/C from .noise (uV rms)               34.83  28.89  40.24
-kT/C, textbook (uV rms)                 37.62  31.55  43.23
-VTH noise (uV rms)                      39.14  34.96  47.08
-of it, divider poly resistors (uV rms)  28.46  23.74  32.96
-comparator term (ps)                    76.21  95.36  88.63
-kT/C term (ps)                          28.13  24.7   30.61
-charging source term (ps)               47.8   67.1   49.56
-VTH term (ps)                           31.61  29.88  35.8
-period jitter (ps rms)                  140.6  173.8  158.3
+ramp slope (mV/ns)                      3.376  3.117  3.624
+comparator noise (uV rms)               167.6  111.3  284.5
+kT/C from .noise (uV rms)               27.74  22.82  32.43
+kT/C, textbook (uV rms)                 30.7   25.63  35.32
+VTH noise (uV rms)                      49.74  41.45  57.38
+of it, divider poly resistors (uV rms)  14.85  12.37  17.22
+comparator term (ps)                    49.65  35.71  78.51
+kT/C term (ps)                          8.216  7.319  8.949
+charging source term (ps)               37.82  51.6   39.65
+VTH term (ps)                           14.73  13.3   15.83
+period jitter (ps rms)                  91.43  91.3   127
 ======================================  =====  =====  =====
 
 .. end jitter
@@ -292,20 +295,20 @@ frequency sigma is given below.
 ===================  ==============
 Term                 Sigma of f (%)
 ===================  ==============
-a                    0.173
-capacitor            0.00834
-comparator offset    0.907
-k                    0.251
+a                    0.0459
+capacitor            0.00646
+comparator offset    0.371
+k                    0.237
 ota offset           0
-replica match        0.0837
-rext mirror          0.161
-sa offset            0.0778
-vc                   0.21
-quantization         0.0796
-all terms, 200 dies  1.04
+replica match        0.0835
+rext mirror          0.16
+sa offset            0.122
+vc                   0.206
+quantization         0.0794
+all terms, 200 dies  0.559
 ===================  ==============
 
-Model dies within 2%: 93.5% of 200.
+Model dies within 2%: 100% of 200.
 
 .. end yield
 
@@ -326,15 +329,25 @@ other block is simulated from its schematic with estimated wire loads.
 
 The rows and block budgets that are not met are listed in signoff/pending
 with their best figures and reasons, and CI prints that list. They are
-summarized below, with the figures of the run named in section 5.
+summarized below, the rows with the figures of the run named in section 5
+and the block budgets with those of the block sweeps record and the design
+notes.
 
-=====================  ===================  =====================================
-Item                   Limit or budget      Best figure
-=====================  ===================  =====================================
-comp_offset            1 mV sigma           1.98 mV at tt, after three attempts
-jitter (stretch)       50 ps rms            140.6 to 173.8 ps, estimate
-yield (stretch)        95% within 2%        93.5% of 200 model dies
-comparator delay       6 ns                 4.22 to 8.88 ns, after three attempts
-ptat start-up          0.5 us to 1%         1.43 to 2.35 us, after three attempts
-OTA tail headroom      0.2 to 0.3 V         0.103 V at a crossing, three attempts
-=====================  ===================  =====================================
+=======================  ===================  =========================================
+Item                     Limit or budget      Best figure
+=======================  ===================  =========================================
+comp_offset              1 mV sigma           2.21 mV at tt, after recorded attempts
+jitter (stretch)         50 ps rms            91.3 to 127 ps, estimate
+comparator delay         6 ns                 4.26 to 8.66 ns, after recorded attempts
+ptat start-up            0.5 us to 1%         0.98 to 2.33 us, after three attempts
+VTH noise                about 33 uV rms      42.9 to 58.8 uV, after three attempts
+charging source noise    about 20 ps          40.9 ps a half period at tt
+OTA tail headroom        0.2 to 0.3 V         0.100 V at a crossing, three attempts
+mirror cascode spread    none (a finding)     margin sigma 61 mV at ss, 40 samples
+=======================  ===================  =========================================
+
+The second frequency range, the model's own trim search, the yield's global
+terms, the jitter per half period, the Verilog model of the pins, and the
+drawn timing capacitors and divider are not built yet, and are listed there
+too. The yield row is met with mismatch terms only, so its figure is
+optimistic until the global terms are added.

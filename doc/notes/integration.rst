@@ -230,3 +230,13 @@ bringing the blocks together, and each note gives the cause and the fix.
     is now an .option seed line ahead of the model library in each sample's
     deck, which gave the same draw twice and a different one for another
     seed, and both targets were run again.
+
+2.15 StrongARM bench shortened
+    The sa bench swept REXT over +-4 mV in 90 strobes, 96 us a sample, and
+    took about 15 of CI's processor minutes for its 40 samples. It now takes
+    45 strobes (0.18 mV a strobe, 51 us a sample). With the bias block in
+    place of the ideal units and the revision 3 StrongARM, the 40 samples at
+    tt gave a sigma of 0.490 mV against 0.487 mV before (signoff sim sa, 40
+    samples), 0.5% of the row's 0.51 mV margin, in 6.1 processor minutes.
+    The StrongARM's loads were then changed (StrongARM design notes,
+    section 3.5).

@@ -85,8 +85,11 @@ runs as `cpu_s`, which the table below sums over their corners, from the
 same run. The rest (the deck benches with their mismatch samples, the
 planted faults, the logic bench, the OpenROAD flow, the array's DRC, LVS
 and extraction, synthesis and the unit tests) took the remaining 936 s.
-Spread over 2 cores the same count would take about 33 minutes, an estimate
-that was not run.
+A second CI run of the same design, on a clean clone of commit c77c5a4
+(which adds only these records), took 663 s of wall time and 4777 s of
+processor time (79.6 CPU minutes), so the count varies by about a fifth
+between runs of the same work on this machine. Spread over 2 cores the
+larger count would take about 40 minutes, an estimate that was not run.
 
 | Bench | Processor time (s) |
 |---|---|

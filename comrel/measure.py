@@ -92,21 +92,19 @@ def first_full_cycle(time, signal, supply, start=0.0):
     raise MeasureError("no full-swing cycle after the start time")
 
 
-def phases(time, signal, supply, start=0.0, stop=None):
-    """Lengths of the clock phases between mid-supply crossings in a window.
+def mid_edges(time, signal, supply, start=0.0):
+    """Times of every mid-supply crossing after start, both ways, in order.
 
-    Only phases that begin and end inside the window are returned, so the
-    phase in progress at start is left out.
+    Neighbouring edges bound one clock phase, so a runt that crosses mid
+    supply shows as a short phase.
     """
-    time = np.asarray(time, dtype=float)
     rises = crossings(time, signal, 0.5 * supply, rising=True)
     falls = crossings(time, signal, 0.5 * supply, rising=False)
-    stop = time[-1] if stop is None else stop
     edges = np.sort(np.concatenate([rises, falls]))
-    edges = edges[(edges >= start) & (edges <= stop)]
+    edges = edges[edges >= start]
     if edges.size < 3:
-        raise MeasureError(f"{edges.size} clock edges in the window, 3 or more needed")
-    return np.diff(edges)
+        raise MeasureError(f"{edges.size} clock edges after the start, 3 or more needed")
+    return edges
 
 
 # Vc over the last full cycle of a window may differ from the first by at

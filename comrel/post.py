@@ -14,8 +14,8 @@ from comrel.spicedata import read_table
 
 # ---------------------------------------------------------------- windows
 # Times follow the stimulus of each deck in benches/ and of comrel/supply.py.
-OSC_WINDOW = (simulate.OSC_SETTLE, 4.4e-6)
-SUPPLY_WINDOWS = {1.8: (3.0e-6, 4.4e-6), 1.62: (5.6e-6, 7.0e-6), 1.98: (8.2e-6, 9.6e-6)}
+OSC_WINDOW = simulate.OSC_WINDOW
+SUPPLY_WINDOWS = {1.8: OSC_WINDOW, 1.62: (5.6e-6, 7.0e-6), 1.98: (8.2e-6, 9.6e-6)}
 OSC_COLUMNS = ["time"] + simulate.OSC_SAVES
 
 
@@ -39,7 +39,7 @@ def window(table, column, start, stop):
 # ---------------------------------------------------------------- benches
 def osc(folder, vdd):
     table = read_table(folder / "osc.txt", OSC_COLUMNS)
-    _, vc_change = simulate.window_figures(table, vdd, *OSC_WINDOW)
+    vc_change = simulate.window_vc_change(table, vdd, *OSC_WINDOW)
     time, clk = window(table, "v(clk)", *OSC_WINDOW)
     period, duty = measure.period_stats(time, clk, vdd, cycles=3)
     return [("freq_mhz", 1e-6 / period), ("duty_pct", 100.0 * duty),
@@ -61,7 +61,7 @@ def supply(path):
 
 def idd(folder, vdd):
     table = read_table(folder / "idd.txt", OSC_COLUMNS + ["i(vsupply)"])
-    _, vc_change = simulate.window_figures(table, vdd, *OSC_WINDOW)
+    vc_change = simulate.window_vc_change(table, vdd, *OSC_WINDOW)
     rises = measure.crossings(table["time"], table["v(clk)"], 0.5 * vdd, rising=True)
     rises = rises[(rises >= OSC_WINDOW[0]) & (rises <= OSC_WINDOW[1])]
     time, current = window(table, "i(vsupply)", rises[0], rises[-1])

@@ -153,8 +153,9 @@ def control(table, saves, stop, tmax=None):
 # ptat's Vc comes within 1% of its value at most 2.4 us after enable at
 # 0.2 us, so the frequency is taken from 3.0 us on, here and in the deck
 # benches, and every window checks that Vc has settled over it.
-OSC_SETTLE = 3.0e-6
-OSC_STOP = "4.4u"
+OSC_WINDOW = (3.0e-6, 4.4e-6)
+OSC_SETTLE = OSC_WINDOW[0]
+OSC_STOP = f"{OSC_WINDOW[1] * 1e6:g}u"
 OSC_SAVES = ["v(clk)", "v(xdut.vth)", "v(vref)"]
 
 
@@ -168,6 +169,14 @@ def divider_ratio():
     return lower / total
 
 
+def window_vc_change(table, supply, start, stop):
+    """Change of Vc = a VREF - VTH across a window, in percent; raises if unsettled."""
+    from comrel import measure
+
+    vc = divider_ratio() * table["v(vref)"] - table["v(xdut.vth)"]
+    return measure.vc_change_pct(table["time"], vc, table["v(clk)"], supply, start, stop)
+
+
 def window_figures(table, supply, start, stop):
     """Frequency in Hz over a window, and the change of Vc across it in percent."""
     from comrel import measure
@@ -176,8 +185,7 @@ def window_figures(table, supply, start, stop):
     keep = (time >= start) & (time <= stop)
     # Three cycles at the least, because code 0 at ss runs near 3 MHz.
     frequency = measure.frequency(time[keep], clock[keep], supply, cycles=3)
-    vc = divider_ratio() * table["v(vref)"] - table["v(xdut.vth)"]
-    return frequency, measure.vc_change_pct(time, vc, clock, supply, start, stop)
+    return frequency, window_vc_change(table, supply, start, stop)
 
 
 def oscillator_frequency(name, code, temp=None, vdd=None, side=None, header=None):
@@ -194,4 +202,4 @@ def oscillator_frequency(name, code, temp=None, vdd=None, side=None, header=None
                  replace=replace, header=header, tables=[f"{name}.txt"])
     table = read_table(folder / f"{name}.txt", ["time"] + OSC_SAVES)
     supply = float(vdd if vdd is not None else environment("SIGNOFF_VDD"))
-    return window_figures(table, supply, OSC_SETTLE, float(OSC_STOP.rstrip("u")) * 1e-6)
+    return window_figures(table, supply, *OSC_WINDOW)

@@ -83,11 +83,8 @@ def case_phases(time, clk, supply, vdd, windows, excluded):
     begins or ends with the supply below 90% of its value, where CLK follows
     a collapsing supply through its mid level and no logic downstream runs.
     """
-    rises = measure.crossings(time, clk, 0.5 * vdd, rising=True)
-    falls = measure.crossings(time, clk, 0.5 * vdd, rising=False)
-    edges = np.sort(np.concatenate([rises, falls]))
     starts = sorted(start for start, _ in windows.values())
-    edges = edges[edges >= starts[0]]
+    edges = measure.mid_edges(time, clk, vdd, starts[0])
     valid = np.interp(edges, time, supply) >= 0.9 * vdd
     by_case = {case: [] for case in windows}
     for index, (begin, end) in enumerate(zip(edges[:-1], edges[1:])):

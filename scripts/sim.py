@@ -99,8 +99,7 @@ def main(argv):
     table = read_table(folder / "sim.txt", ["time"] + SAVES)
     period, duty = measure.period_stats(table["time"], table["v(clk)"], 1.8,
                                         simulate.OSC_SETTLE)
-    _, vc_change = simulate.window_figures(table, 1.8, simulate.OSC_SETTLE,
-                                           table["time"][-1])
+    vc_change = simulate.window_vc_change(table, 1.8, *simulate.OSC_WINDOW)
     print(f"freq_mhz = {1e-6 / period:.4f}")
     print(f"vc_change_pct = {vc_change:.3g}")
     print(f"duty_pct = {100 * duty:.2f}")

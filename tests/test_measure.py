@@ -131,23 +131,24 @@ def test_bank_steps_missing_input():
 
 
 # ---------------------------------------------------------------- phases and Vc
-def test_phases_of_a_known_clock():
+def test_mid_edges_of_a_known_clock():
     time, clk = square(4e6, 0.3, 3e-6)
-    lengths = measure.phases(time, clk, 1.8, start=0.1e-6, stop=2.9e-6)
-    assert lengths.min() == pytest.approx(75e-9, abs=0.2e-9)
-    assert lengths.max() == pytest.approx(175e-9, abs=0.2e-9)
+    edges = measure.mid_edges(time, clk, 1.8, start=0.1e-6)
+    assert np.diff(edges).min() == pytest.approx(75e-9, abs=0.2e-9)
+    assert np.diff(edges).max() == pytest.approx(175e-9, abs=0.2e-9)
+    assert edges[0] >= 0.1e-6
 
 
-def test_phases_find_a_runt():
+def test_mid_edges_find_a_runt():
     time, clk = square(4e6, 0.5, 3e-6)
     clk = np.where((time > 1.01e-6) & (time < 1.02e-6), 0.0, clk)
-    assert measure.phases(time, clk, 1.8).min() == pytest.approx(10e-9, abs=0.3e-9)
+    assert np.diff(measure.mid_edges(time, clk, 1.8)).min() == pytest.approx(10e-9, abs=0.3e-9)
 
 
-def test_phases_need_edges():
+def test_mid_edges_need_a_clock():
     time = np.arange(0, 1e-6, 1e-9)
     with pytest.raises(measure.MeasureError):
-        measure.phases(time, np.zeros_like(time), 1.8)
+        measure.mid_edges(time, np.zeros_like(time), 1.8)
 
 
 def test_vc_change_of_a_steady_and_a_moving_threshold():

@@ -88,8 +88,11 @@ and extraction, synthesis and the unit tests) took the remaining 936 s.
 A second CI run of the same design, on a clean clone of commit c77c5a4
 (which adds only these records), took 663 s of wall time and 4777 s of
 processor time (79.6 CPU minutes), so the count varies by about a fifth
-between runs of the same work on this machine. Spread over 2 cores the
-larger count would take about 40 minutes, an estimate that was not run.
+between runs of the same work on this machine. A third, on a clean clone of
+commit af763ab (a refactor of the measurement code with the same figures to
+the last digit), took 585 s of wall time and 4076 s of processor time
+(67.9 CPU minutes). Spread over 2 cores the largest count would take about
+40 minutes, an estimate that was not run.
 
 | Bench | Processor time (s) |
 |---|---|

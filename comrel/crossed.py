@@ -45,9 +45,8 @@ def crossed_header(folder, factor, parameter, label):
     # A later .param does not override the kit's value, so the file is replaced.
     copy = folder / f"res_{label}_{factor:.3f}.spice"
     copy.write_text(scaled)
-    target = folder / f"header_{label}_{factor:.3f}.spice"
-    target.write_text(text.replace(found[0], str(copy)))
-    return target
+    return simulate.header_copy(folder, f"header_{label}_{factor:.3f}.spice",
+                                {found[0]: str(copy)})
 
 
 def crossed_case(label, parameter, factor):

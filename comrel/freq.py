@@ -54,15 +54,21 @@ def typical_side(c_small, c_large, side):
     return math.sqrt(target) / root_ca - dw
 
 
+def corner_side(header=None):
+    """Side that gives the design's typical capacitance with this run's MIM corner."""
+    folder = simulate.run("mim", "COMREL MIM capacitance at the corner", MIM_DECK, macro=False,
+                          header=header)
+    log = (folder / "mim.log").read_text()
+    return typical_side(trim.parse_value(log, "c20_farad"), trim.parse_value(log, "c40_farad"),
+                        design_side())
+
+
 def main(argv):
     entry = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, vdd=TRIM_VDD)
     code, _ = trim.trim_result(entry, TRIM_VDD)
     print(f"trim_code = {code}")
 
-    folder = simulate.run("mim", "COMREL MIM capacitance at the corner", MIM_DECK, macro=False)
-    log = (folder / "mim.log").read_text()
-    side = typical_side(trim.parse_value(log, "c20_farad"), trim.parse_value(log, "c40_farad"),
-                        design_side())
+    side = corner_side()
     print(f"mim_side_um = {side:.4f}")
 
     for vdd in SUPPLIES:

@@ -88,6 +88,20 @@ def check_log(deck, text):
             raise SimulationError(f"{deck}: {line.strip()}")
 
 
+def header_copy(folder, name, replacements):
+    """Copy of the run's header in folder with each old text, found exactly
+    once, replaced by its new text."""
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    for old, new in replacements.items():
+        count = text.count(old)
+        if count != 1:
+            raise SimulationError(f"the header holds '{old}' {count} times, not once")
+        text = text.replace(old, new)
+    target = folder / name
+    target.write_text(text)
+    return target
+
+
 def run(name, title, body, macro=True, temp=None, vdd=None, replace=None, header=None,
         tables=()):
     """Run one deck in the run folder; returns the folder.

@@ -99,3 +99,42 @@ def test_crossed_header_needs_the_parameter_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(measure.MeasureError):
         crossed.crossed_header(tmp_path, 0.856, crossed.HIGH_PO, "sheet")
+
+
+FF_HEADER = """* run at ff, 1.98 V, 85 C, res low, cap low
+.include /kit/combined/continuous/parameters_fet_ff.spice
+.include /kit/combined/continuous/parameters_res_low.spice
+.include /kit/combined/continuous/parameters_cap_low.spice
+.include /kit/combined/continuous/models_resistors.spice
+.include /kit/combined/rescap/res_low__cap_low.spice
+.include /kit/combined/rescap/res_low__cap_low__lin.spice
+.temp 85
+"""
+
+
+def test_high_passives_header_moves_every_passive_file(tmp_path, monkeypatch):
+    from comrel import crossdrift
+
+    header = tmp_path / "header.spice"
+    header.write_text(FF_HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = crossdrift.high_passives_header(tmp_path).read_text()
+    assert "low" not in text.replace("res low, cap low", "")
+    for name in ("continuous/parameters_res_high.spice", "continuous/parameters_cap_high.spice",
+                 "rescap/res_high__cap_high.spice", "rescap/res_high__cap_high__lin.spice",
+                 "continuous/parameters_fet_ff.spice", "continuous/models_resistors.spice"):
+        assert f".include /kit/combined/{name}\n" in text
+
+
+@pytest.mark.parametrize("change", [("parameters_cap_low.spice\n", "\n"),
+                                    ("res_low__cap_low__lin.spice\n",
+                                     "res_low__cap_low__lin.spice\n"
+                                     ".include /kit/combined/rescap/res_low__cap_low__lin.spice\n")])
+def test_high_passives_header_needs_each_file_once(tmp_path, monkeypatch, change):
+    from comrel import crossdrift, simulate
+
+    header = tmp_path / "header.spice"
+    header.write_text(FF_HEADER.replace(*change))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(simulate.SimulationError):
+        crossdrift.high_passives_header(tmp_path)

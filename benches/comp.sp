@@ -21,9 +21,10 @@ Xbias vdd 0 on pb nb bias
 Vinm inm 0 0.40
 Vinp inp 0 pwl(0 0.38 1u 0.38 3u 0.42)
 
-* ---------------------------------------------------------------- tail headroom
+* ---------------------------------------------------------------- headroom
 * A second copy holds both inputs at VREF, the threshold before the PTAT sink
-* has started, for the tail's margin in the operating point.
+* has started, for the margins of the tail and of the second pair in the
+* operating point.
 Vhead head 0 0.47
 Xhead vdd 0 on head head headout pb comp
 
@@ -38,6 +39,10 @@ set num_threads=1
 op
 let tail_margin_mv = (abs(@m.xhead.xt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhead.xt.msky130_fd_pr__pfet_01v8[vdsat]))*1000
 echo "tail_margin_mv = $&tail_margin_mv"
+let q1_margin = abs(@m.xhead.xq1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhead.xq1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let q2_margin = abs(@m.xhead.xq2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhead.xq2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_margin_mv = (q1_margin + q2_margin - abs(q1_margin - q2_margin))*500
+echo "pair_margin_mv = $&pair_margin_mv"
 
 save v(vdd) v(inp) v(inm) v(out) i(vcomp)
 tran 0.2n 3.05u 0 2n

@@ -68,7 +68,7 @@ Cpin   rext   0        5p
 * The capacitor is held at half the threshold for the operating point through
 * a bench inductor, which is open at the loop's frequencies.
 XSW    cap    0 ichg ichg sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XCcap  cap    0 sky130_fd_pr__cap_mim_m3_1 W=45.65 L=45.65
+XCcap  cap    0 sky130_fd_pr__cap_mim_m3_1 W=45.71 L=45.71
 Lhold  cap    hold 1
 Vhold  hold   0    0.2
 

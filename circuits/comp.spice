@@ -26,9 +26,12 @@ XR2  Y    VSS  VSS  sky130_fd_pr__res_high_po W=0.69 L=88
 XC   Y    Y    X    X    sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second stage, lvt pair into an NMOS mirror, 4 PB units
+* The pair's well is on VDD, so its body effect lifts T2 about 0.1 V and
+* the pair stays saturated above the mirror diode, also where high resistors
+* pull X and Y down at ff.
 XT2  T2   PB   VDD  VDD  sky130_fd_pr__pfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XQ1  Z    X    T2   T2   sky130_fd_pr__pfet_01v8_lvt W=10 L=0.8 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XQ2  M    Y    T2   T2   sky130_fd_pr__pfet_01v8_lvt W=10 L=0.8 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQ1  Z    X    T2   VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.8 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQ2  M    Y    T2   VDD  sky130_fd_pr__pfet_01v8_lvt W=10 L=0.8 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM1  M    M    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.75 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2  Z    M    VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.75 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -7,7 +7,7 @@
 + CLK TRIM_CLK TRIM_RST_N TRIM_START TRIM_DONE
 + TRIM_RESULT6 TRIM_RESULT5 TRIM_RESULT4 TRIM_RESULT3 TRIM_RESULT2 TRIM_RESULT1 TRIM_RESULT0
 + TRIM_FAIL
-+ side=45.65
++ side=45.71
 
 * ---------------------------------------------------------------- controller
 Xlogic VDD VSS TRIM_CLK TRIM_RST_N TRIM_START en_q sa_out

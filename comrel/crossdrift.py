@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-from comrel import drift, freq, simulate, trim
+from comrel import drift, freq, simulate
 
 REFERENCE_C = 27
 TEMPERATURES_C = (-40, 85)
@@ -40,20 +40,15 @@ def high_passives_header(folder):
 
 def main(argv):
     header = high_passives_header(simulate.run_dir())
-
-    table = trim.run_trim("en", "normal", temp=freq.TRIM_TEMP_C, vdd=freq.TRIM_VDD,
-                          header=header)
-    code, _ = trim.trim_result(table, freq.TRIM_VDD)
+    code = freq.trimmed_code(header)
     print(f"trim_code = {code}")
     side = freq.corner_side(header)
     print(f"mim_side_um = {side:.4f}")
 
     frequencies = {}
     for celsius in (REFERENCE_C,) + TEMPERATURES_C:
+        frequencies[celsius] = freq.run_code(code, side, RUN_VDD, celsius, "crossdrift", header)
         label = f"{celsius}c" if celsius >= 0 else f"m{-celsius}c"
-        frequencies[celsius], vc_change = simulate.oscillator_frequency(
-            f"crossdrift_{label}", code, temp=celsius, vdd=RUN_VDD, side=side, header=header)
-        print(f"vc_change_pct = {vc_change:.3g}")
         print(f"freq_{label}_mhz = {frequencies[celsius] * 1e-6:.6g}")
     for celsius in TEMPERATURES_C:
         print(f"drift_pct = {drift.drift_pct(frequencies[celsius], frequencies[REFERENCE_C]):.4g}")

@@ -63,21 +63,30 @@ def corner_side(header=None):
                         design_side())
 
 
-def main(argv):
-    entry = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, vdd=TRIM_VDD)
-    code, _ = trim.trim_result(entry, TRIM_VDD)
-    print(f"trim_code = {code}")
+def trimmed_code(header=None):
+    """Code that the controller finds at 27 C and 1.8 V."""
+    entry = trim.run_trim("en", "normal", temp=TRIM_TEMP_C, vdd=TRIM_VDD, header=header)
+    return trim.trim_result(entry, TRIM_VDD)[0]
 
+
+def run_code(code, side, vdd, celsius, prefix="freq", header=None):
+    """Frequency in Hz of the macro at a fused code; prints Vc's change."""
+    name = f"{prefix}_{vdd:.2f}_{celsius}".replace(".", "p").replace("-", "m")
+    frequency, vc_change = simulate.oscillator_frequency(name, code, temp=celsius, vdd=vdd,
+                                                         side=side, header=header)
+    print(f"vc_change_pct = {vc_change:.3g}")
+    return frequency
+
+
+def main(argv):
+    code = trimmed_code()
+    print(f"trim_code = {code}")
     side = corner_side()
     print(f"mim_side_um = {side:.4f}")
 
     for vdd in SUPPLIES:
         for celsius in TEMPERATURES_C:
-            name = f"freq_{vdd:.2f}_{celsius}".replace(".", "p").replace("-", "m")
-            frequency, vc_change = simulate.oscillator_frequency(name, code, temp=celsius,
-                                                                 vdd=vdd, side=side)
-            print(f"vc_change_pct = {vc_change:.3g}")
-            print(f"freq_mhz = {frequency * 1e-6:.6g}")
+            print(f"freq_mhz = {run_code(code, side, vdd, celsius) * 1e-6:.6g}")
     simulate.report_cpu()
     return 0
 

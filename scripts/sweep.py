@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from sim import header_text, prepare, write_spiceinit  # noqa: E402
-from comrel import freq, measure, post, simulate, trim  # noqa: E402
+from comrel import drift, freq, measure, post, simulate, trim  # noqa: E402
 from comrel.spicedata import read_table  # noqa: E402
 import gen_divider  # noqa: E402
 
@@ -264,7 +264,8 @@ CROSSINGS = [
 
 # Each block's shortest bench: sign-off decks, block decks, and the macro.
 CROSSING_DECKS = {"ota": "benches/ota.sp", "mirror": "benches/mirror.sp",
-                  "array": "benches/match.sp", "strongarm": "benches/sa.sp"}
+                  "array": "benches/match.sp", "strongarm": "benches/sa.sp",
+                  "comp_static": "benches/comp.sp"}
 CROSSING_BLOCK_DECKS = {"comp": "benches/blocks/comp_td.sp",
                         "ptat": "benches/blocks/ptat.sp"}
 
@@ -309,13 +310,25 @@ def crossing(case, corner, vdd, temp, passives):
         except Exception as error:
             rows += crossing_rows(case, bench, error=str(error))
 
-    # The macro runs the freq bench: one trim at 27 C and 1.8 V, then the
-    # code at both supply and temperature ends, MIM held typical.
+    # The macro as in the freq bench, one trim at 27 C and 1.8 V with MIM
+    # held typical, then the code at both supplies and three temperatures,
+    # for the drift against 27 C at each supply.
     output = io.StringIO()
     try:
         with contextlib.redirect_stdout(output):
-            freq.main([])
-        rows += crossing_rows(case, "freq", all_figures(output.getvalue()))
+            code = freq.trimmed_code()
+            side = freq.corner_side()
+            figures = [("trim_code", code), ("mim_side_um", side)]
+            for supply in freq.SUPPLIES:
+                found = {celsius: freq.run_code(code, side, supply, celsius)
+                         for celsius in TEMPERATURES}
+                label = f"{supply:.2f}v".replace(".", "p")
+                figures += [(f"freq_{label}_{celsius}c_mhz".replace("-", "m"), value * 1e-6)
+                            for celsius, value in found.items()]
+                figures += [(f"drift_{label}_{celsius}c_pct".replace("-", "m"),
+                             drift.drift_pct(found[celsius], found[27]))
+                            for celsius in TEMPERATURES if celsius != 27]
+        rows += crossing_rows(case, "freq", all_figures(output.getvalue()) + figures)
     except Exception as error:
         rows += crossing_rows(case, "freq", all_figures(output.getvalue()))
         rows += crossing_rows(case, "freq", error=str(error))

@@ -38,7 +38,7 @@ XPTAT VDD 0 ON SINK ptat
 * The replica takes the code, and the bank sits at code 0 as the controller
 * leaves it in run mode, so the caps units charge the core's capacitor at
 * about 15 uA. The model bench gives the top cell's capacitor side.
-.param code=64 side=45.65
+.param code=64 side=45.71
 XBIAS   VDD 0 ON PB NB bias
 XOTA    VDD 0 ON VREF BANKTOP REPTOP TRIM TRIMB GATE PB NB ota
 XMIRROR VDD 0 ON ONB TRIM TRIMB GATE BANKTOP REXT REPTOP ICHG NB mirror

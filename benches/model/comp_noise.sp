@@ -7,7 +7,7 @@ COMREL model, comparator noise, reset kT/C and ramp node capacitance
 .include $ROOT/circuits/comp.spice
 .include $ROOT/circuits/core.spice
 
-.param vth=0.4 side=45.65
+.param vth=0.4 side=45.71
 
 * Noise needs the default solver, since KLU gives none.
 .options sparse

@@ -223,8 +223,8 @@ holds the capacitor typical. These runs use the array's schematic.
    Frequency after trim against supply at tt, 27 C (make datasheet-plots).
 
 In the run that made these plots (make datasheet-plots on 2026-12-26, on
-the schematics) the frequency stayed within 3.918 to 4.064 MHz over the three
-corners and -40 to 85 C, and at tt it moved by 0.44% from 1.62 to 1.98 V.
+the schematics) the frequency stayed within 3.919 to 4.033 MHz over the three
+corners and -40 to 85 C, and at tt it moved by 0.60% from 1.62 to 1.98 V.
 The codes found were 62 (tt), 97 (ss) and 22 (ff).
 
 The capacitor spread is not trimmed. The model's frequency at tt over the

@@ -18,7 +18,7 @@ again.
 
 The comparator runs in the oscillator loop of benches/blocks/comp_td.sp. It is
 biased by the bias block, its input is charged by the mirror's caps units at
-code 64 into the core's capacitor (side 45.65 um, about 15 uA and 3.3 mV/ns),
+code 64 into the core's capacitor (side 45.71 um, about 15 uA and 3.3 mV/ns),
 and VTH comes from the divider with its ptat sink. td runs from C1 crossing
 the live VTH to TRIP1 at half supply, and td_loop on to the core's reset
 driver. The trip is taken by a third copy on a slow 0.02 mV/ns ramp about
@@ -27,48 +27,47 @@ comparator's mean supply current over one period. The budget is 6 ns for
 td_loop and 0.35 ns of td_loop movement from 1.62 to 1.98 V. The table below
 was typed from the CSV that make comp-sweep wrote on 2026-12-26 for revision
 4, with the comparator kept (attempt 8 of the oscillator core design notes,
-section 5).
+section 5, with its second pair's well on VDD as in section 5.12).
 
 ========  ======  ======  =====  =======  ======  ======  =======
 Corner    VDD     Temp    td     td_loop  trip    kick    idd
           (V)     (C)     (ns)   (ns)     (mV)    (mV)    (uA)
 ========  ======  ======  =====  =======  ======  ======  =======
-tt        1.62    -40     6.33   7.22      -0.79    0.23     21.5
-tt        1.62    27      6.40   7.25      -1.83    0.39     26.6
-tt        1.62    85      5.96   6.81      -3.74    0.55     29.9
-tt        1.80    -40     6.19   6.85      -0.69    0.22     22.1
-tt        1.80    27      6.33   7.01      -1.58    0.38     27.4
-tt        1.80    85      6.01   6.74      -3.22    0.54     30.7
-tt        1.98    -40     6.07   6.61      -0.61    0.21     22.7
-tt        1.98    27      6.27   6.76      -1.40    0.37     28.0
-tt        1.98    85      6.03   6.56      -2.80    0.53     31.4
-ss        1.62    -40     7.26   8.45      -0.34    0.18     18.5
-ss        1.62    27      7.49   8.65      -0.82    0.31     22.8
-ss        1.62    85      7.54   8.60      -1.62    0.44     25.6
-ss        1.80    -40     7.08   7.91      -0.31    0.17     19.1
-ss        1.80    27      7.36   8.29      -0.73    0.30     23.5
-ss        1.80    85      7.45   8.29      -1.45    0.43     26.3
-ss        1.98    -40     6.95   7.63      -0.28    0.17     19.6
-ss        1.98    27      7.25   7.96      -0.66    0.29     24.0
-ss        1.98    85      7.39   8.09      -1.31    0.42     26.8
-ff        1.62    -40     5.32   6.08      -1.94    0.31     26.2
-ff        1.62    27      5.04   5.66      -3.90    0.53     32.7
-ff        1.62    85      3.58   4.26      -8.93    0.72     36.7
-ff        1.80    -40     5.23   5.71      -1.68    0.30     27.1
-ff        1.80    27      5.07   5.66      -3.37    0.52     33.8
-ff        1.80    85      3.88   4.47      -7.59    0.71     37.8
-ff        1.98    -40     5.18   5.66      -1.47    0.29     27.8
-ff        1.98    27      5.08   5.59      -2.97    0.50     34.6
-ff        1.98    85      4.07   4.59      -6.71    0.69     38.7
+tt        1.62    -40     5.97   6.93     -0.20    0.23     21.4
+tt        1.62    27      6.23   7.14     -0.43    0.40     26.6
+tt        1.62    85      6.33   7.18     -0.75    0.56     29.8
+tt        1.80    -40     5.75   6.40     -0.16    0.22     22.1
+tt        1.80    27      6.03   6.67     -0.32    0.39     27.3
+tt        1.80    85      6.16   6.86     -0.55    0.54     30.7
+tt        1.98    -40     5.56   6.11     -0.13    0.21     22.7
+tt        1.98    27      5.87   6.49     -0.26    0.37     28.0
+tt        1.98    85      6.02   6.58     -0.43    0.53     31.3
+ss        1.62    -40     6.95   8.14     -0.13    0.18     18.4
+ss        1.62    27      7.20   8.33     -0.29    0.31     22.8
+ss        1.62    85      7.43   8.47     -0.46    0.44     25.6
+ss        1.80    -40     6.69   7.58     -0.11    0.17     19.0
+ss        1.80    27      6.96   7.89     -0.24    0.30     23.5
+ss        1.80    85      7.22   8.12     -0.36    0.43     26.3
+ss        1.98    -40     6.47   7.15     -0.09    0.17     19.5
+ss        1.98    27      6.78   7.50     -0.20    0.29     24.0
+ss        1.98    85      7.04   7.79     -0.30    0.42     26.8
+ff        1.62    -40     5.05   5.79     -0.35    0.31     26.2
+ff        1.62    27      5.23   5.84     -0.71    0.53     32.6
+ff        1.62    85      5.03   5.72     -1.54    0.72     36.6
+ff        1.80    -40     4.86   5.41     -0.25    0.30     27.1
+ff        1.80    27      5.07   5.63     -0.51    0.52     33.7
+ff        1.80    85      4.97   5.46     -1.06    0.71     37.7
+ff        1.98    -40     4.69   5.14     -0.20    0.29     27.8
+ff        1.98    27      4.94   5.37     -0.39    0.50     34.5
+ff        1.98    85      4.89   5.41     -0.79    0.69     38.6
 ========  ======  ======  =====  =======  ======  ======  =======
 
-td_loop is 4.26 to 8.66 ns and over 6 ns in 19 of the 27 cases (every tt and
-ss case and ff at 1.62 V, -40 C), which is listed in signoff/pending with the
-attempts. From 1.62 to 1.98 V it moves by -0.82 to +0.34 ns, over its
-0.35 ns budget at every ss temperature, at tt at -40 and 27 C, and at ff at
--40 C. The static
-trip is -8.93 to -0.28 mV, largest at ff, 85 C (oscillator core design notes,
-section 5.9), and the kick on VTH 0.17 to 0.72 mV a trip.
+td_loop is 5.14 to 8.47 ns and over 6 ns in 18 of the 27 cases (every tt
+and ss case), which is listed in signoff/pending with the attempts. From
+1.62 to 1.98 V it moves by -0.99 to -0.32 ns, over its 0.35 ns budget at
+every tt and ss temperature and at ff at -40 and 27 C. The static trip is
+-1.54 to -0.09 mV, largest at ff, 1.62 V, 85 C, and the kick on VTH 0.17 to
+0.72 mV a trip.
 
 3 Divider ratio (make divider-corners)
 ======================================
@@ -178,13 +177,16 @@ ss_passives_low     ss           1.62 V  -40 C   low (ff)
 ff_passives_high    ff           1.98 V  85 C    high (ss)
 ==================  ===========  ======  ======  =================
 
-The freq bench trims at 27 C and 1.8 V and then runs the code found at both
-supply and temperature ends with each MIM redrawn to its typical capacitance,
-and each of its windows shows Vc settled. The main figures of each case are
-given below (schematic level, typed from build/sweeps/crossings.csv, which
-make crossings wrote on 2026-12-26 for revision 4 with the comparator and
-StrongARM kept). The mirror's margins are taken with the capacitor held at
-VTH + 30 mV through the core's steering switch.
+The macro is trimmed at 27 C and 1.8 V as in the freq bench, and the code
+found is run at 1.62 and 1.98 V and at -40, 27 and 85 C with each MIM redrawn
+to its typical capacitance, so the drift against 27 C is given at each
+supply. Each of its windows shows Vc settled. The main figures of each case
+are given below (schematic level, typed from build/sweeps/crossings.csv,
+which make crossings wrote on 2026-12-26 for revision 4 with the StrongARM
+kept and the comparator's second pair on its well at VDD). The mirror's
+margins are taken with the capacitor held at VTH + 30 mV through the core's
+steering switch, and the comparator's second pair margin with both inputs
+at 0.47 V, as in the comp bench.
 
 ====================================  ============  ============  ===============  ================
 Figure                                ss_cold_low   ff_hot_low    ss_passives_low  ff_passives_high
@@ -197,20 +199,23 @@ mirror cascode margin (mV)            264.9         23.5          190.9         
 ICHG with the cap at VTH + 30 mV (V)  0.737         0.491         0.756            0.478
 bank largest and smallest step (%)    0.357, 0.246  0.356, 0.246  0.357, 0.246     0.356, 0.246
 StrongARM delay, fall and rise (ns)   0.95, 1.17    0.56, 0.69    0.79, 1.01       0.54, 0.62
-comparator td_loop (ns)               8.45          4.26          6.47             2.83
-comparator static trip (mV)           -0.34         -8.93         -0.33            -14.65
+comparator td_loop (ns)               8.14          5.72          6.17             7.09
+comparator static trip (mV)           -0.13         -1.54         -0.17            -0.87
+comparator second pair margin (mV)    221.4         37.9          227.2            85.7
 Vc (mV)                               53.78         83.31         54.41            83.64
 ptat sink Vds (mV)                    409.3         376.3         407.6            377.0
 Vc within 1% after RUN (us)           2.33          1.50          1.71             1.78
 trim code at 27 C, 1.8 V              97            22            2                123
-frequency, four ends (MHz)            3.918-3.954   4.000-4.064   3.962-3.994      3.948-4.126
+frequency, six runs (MHz)             3.919-3.967   3.993-4.033   3.957-4.008      3.948-3.990
+drift at 1.62 V, -40 and 85 C (%)     -0.48, -0.18  -0.38, -0.46  -0.33, -0.60     -0.50, +0.16
+drift at 1.98 V, -40 and 85 C (%)     -0.36, -0.24  -0.32, -0.39  -0.27, -0.53     -0.41, +0.03
 ====================================  ============  ============  ===============  ================
 
 Every block works at every crossing, every frequency is within 3.72 to
-4.28 MHz, and no trim ends on a rail. The comparator's static trip reaches
--14.65 mV with ff transistors, high resistors and 85 C, where its clamp and
-second stage move the trip most (oscillator core design notes, section 5.9);
-the frequency there is still 3.6% inside the limit. The OTA tail margin of
+4.28 MHz, every drift within -0.60 to +0.16% against the specification's
+2.5%, and no trim ends on a rail. The comparator's second pair keeps
+37.9 mV above saturation at ff_hot_low, its lowest (oscillator core design
+notes, section 5.12). The OTA tail margin of
 0.100 V at ss_passives_low is still the lowest found and stays in the
 pending list with the OTA headroom item. The mirror's smallest margins are
 23.5 mV (cascode, ff_hot_low) and 31.4 mV (source, ss_passives_low). The

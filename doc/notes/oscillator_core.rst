@@ -311,7 +311,9 @@ to 5.10, schematic level). The circuit kept is attempt 8 (5.9): a
 resistor-loaded lvt pair of 120 um2 a device on 7 PB units with its well on
 VDD, a clamp from X to Y, an lvt second pair into an NMOS mirror on 4 PB
 units, and a trip device referenced to VSS. It meets the tail headroom and
-the current at tt, and misses the delay and offset budgets.
+the current at tt, and misses the delay and offset budgets. The second
+pair's well was later moved from T2 to VDD, because with ff transistors and
+high passives that pair left saturation (5.12).
 
 Attempt 3, the revision 3 topology with an lvt pair, was the fastest, and
 attempt 6 was 0.2 to 0.6 ns slower. Attempt 6 was preferred all the same,
@@ -664,3 +666,89 @@ systematic offset has to be removed without slowing the ss case to centre
 the trip as well. Attempt 8 is kept with that trip, because in the macro the
 capacitance's movement cost 7% of drift and the trip's movement costs about
 1.4% of the half period at ff, 1.62 V only.
+
+5.12 Second pair's headroom with high passives at ff
+----------------------------------------------------
+
+With ff transistors and the kit's high resistor and capacitor corner, each
+MIM drawn to its typical capacitance, the macro trimmed at 27 C and 1.8 V
+(code 123) and run at 1.62 V gave 4.0007 MHz at 27 C, 3.9479 MHz at -40 C
+and 4.1255 MHz at 85 C, a drift of -1.32% and +3.12% against the
+specification's 2.5% (crossdrift bench, ``signoff sim signoff/comrel.toml
+crossdrift --corner ff``, on the circuit of 5.9). The drift bench takes ff
+with the kit's low passives only, and make crossings held this case to the
+frequency window alone, so neither saw it. The crossdrift bench and its row
+drift_passives_high now hold the case in CI.
+
+Cause: the second pair's tail T2 sits one lvt Vsg above X and Y, and its
+drains one NMOS diode Vgs above VSS. High resistors lower the bias block's
+current more than they raise the first stage's loads, so X and Y sit lower,
+and T2 with them. With 74 to 81 mV from T2 to M the pair runs in triode, the
+trip stage fires well before balance, and the trip falls further as the
+device warms. The operating point and static trip of one comparator with the
+bias block and the comp bench's latch load, both inputs at 0.39 V and
+1.62 V, are given in the following table (a deck run by hand, not
+committed). The margin is the pair's Vsd - Vdsat.
+
+==========================  =============  =============  ==============
+Case                        T2 - M (mV)    Pair margin    Static trip
+                            27 C, 85 C     27 C, 85 C     27 C, 85 C
+==========================  =============  =============  ==============
+tt                          143, 131       +5, -40        -1.7, -3.6
+ff, low passives            119, 116       -47, -91       -3.8, -8.8
+ff, high passives           81, 74         -69, -118      -6.6, -18.6
+==========================  =============  =============  ==============
+
+Three changes were run on the same deck over 30 cases (tt, ss, ff, ff with
+high passives and ss with low passives, at 1.62 and 1.98 V and -40, 27 and
+85 C). Their worst figures are given in the following table, each worst
+case being ff with high passives at 1.62 V and 85 C, except the second
+tail's, which is ss with low passives at 1.62 V and 85 C.
+
+===================================================  ===========  ===========  ===========
+Variant                                              Pair margin  Trip         Second tail
+===================================================  ===========  ===========  ===========
+well on T2 (5.9)                                     -117.6 mV    -18.6 mV     230.5 mV
+well on VDD                                          +23.0 mV     -1.7 mV      137.8 mV
+mirror and trip device W = 4 um, L = 0.75 um         -27.0 mV     -2.7 mV      240.3 mV
+mirror and trip device nfet_01v8_lvt                 -20.7 mV     -3.7 mV      238.2 mV
+===================================================  ===========  ===========  ===========
+
+The well on VDD was kept. The body effect raises the pair's threshold by
+about 0.1 V and lifts T2 with it (T2 - M 168 mV at the worst case), with no
+device resized, so the capacitance of X, Y, Z and M and the trip device are
+as before. Lowering the mirror diode instead gained less, and the wider
+devices load Z and M. The loop bench (comp_td.sp, one case each, side
+45.65 um) gave the figures in the following table.
+
+==============================  ====================  ====================
+Case                            td_loop, trip (5.9)   td_loop, trip (kept)
+==============================  ====================  ====================
+tt, 1.8 V, 27 C                 7.01 ns, -1.58 mV     6.76 ns, -0.32 mV
+ff, high passives, 1.62 V, -40  7.59 ns, -2.82 mV     7.59 ns, -0.31 mV
+ff, high passives, 1.62 V, 27   6.38 ns, -6.72 mV     7.71 ns, -0.73 mV
+ff, high passives, 1.62 V, 85   1.49 ns, -18.63 mV    7.26 ns, -1.87 mV
+ss, 1.62 V, -40 C               8.45 ns, -0.34 mV     8.09 ns, -0.13 mV
+ff, 1.98 V, 85 C                4.59 ns, -6.71 mV     5.33 ns, -0.79 mV
+==============================  ====================  ====================
+
+The period at tt, code 64, fell from 249.44 to 248.87 ns in that bench, so
+the MIM side was raised from 45.65 to 45.71 um, which brought
+function_typical from 4.0172 to 4.0075 MHz (``signoff sim
+signoff/comrel.toml osc --corner tt``). With both changes crossdrift gave
+3.9676 MHz at 27 C and a drift of -0.51% and +0.16%, and the drift bench
+-0.41 to -0.21% at tt, -0.55 to -0.13% at ss and -0.47 to -0.20% at ff
+(signoff sim at each corner; the tt run was made before the side changed).
+make comp-sweep on the kept circuit gave a static trip of -1.54 to
+-0.09 mV against -8.93 to -0.28 mV, and td_loop 5.14 to 8.47 ns against
+4.26 to 8.66 ns (block sweeps record, section 2).
+
+One row lost margin. With the well on VDD the pair's threshold, and so T2,
+follow VDD through the body effect, and from 1.62 to 1.98 V td_loop at ss,
+-40 C now falls by 0.99 ns against 0.82 ns. The supply bench at ss gave a
+change of 0.896% against 0.773% on the circuit of 5.9, against the
+specification's 1% (``signoff sim signoff/comrel.toml supply --corner ss``
+on each). The mechanism of the extra 0.17 ns was not isolated further. The
+comp bench prints the second pair's margin with both inputs at 0.47 V, held
+at zero or more by the own row comp_pair_headroom at every corner, and make
+crossings gives it, with the drift, at each crossing.

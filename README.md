@@ -73,8 +73,9 @@ Run: `signoff run signoff/comrel.toml` in the CI run on a clean clone of commit 
 <!-- end results -->
 
 One `make sim` run at tt (4.4 us of the whole macro on its schematics with
-Gear integration, the controller co-simulated) took 39 CPU seconds and gave
-4.007 MHz at code 64, a rate of 0.11 simulated microseconds per CPU second.
+Gear integration, the controller co-simulated) took 58 CPU seconds by
+`/usr/bin/time` on an idle machine and gave 4.0074 MHz at code 64, a rate of
+0.076 simulated microseconds per CPU second.
 
 The CI run on a clean clone of commit 88fc08d (8 cores, an empty HOME, the
 run named in the results table) took 562 s of wall time and 3952 s of
@@ -131,7 +132,7 @@ built-in `read_slang`, OpenROAD with the stock OpenROAD flow scripts under
 | `make ptat-sweep` | Vc, the sink's Vds and ptat's start-up with the divider as load, at three corners, supplies and temperatures, and Vc's sigma from 40 samples |
 | `make trim-rext` | trim at tt with REXT open and shorted (TRIM_FAIL expected) |
 | `make match-steps` | largest bank step over all codes at ss and ff, and the trim's reach at code 0 with ss transistors and low resistors |
-| `make crossings` | each block's shortest bench, and the trimmed macro, at four crossings of the corners, supplies, temperatures and passives |
+| `make crossings` | each block's shortest bench, and the trimmed macro with its drift at both supply ends, at four crossings of the corners, supplies, temperatures and passives |
 | `make slow-ramp` | the macro's start-up from a 100 us supply ramp with EN tied to the supply, at ss and -40 C |
 | `make layout` | draws the bank and replica array in Magic (`build/layout/array.gds`) and plots it to `doc/figures/array_layout.png` |
 | `make logic-bench` | the controller's self-checking testbench and reset test in Icarus, as the `logic` bench runs them |

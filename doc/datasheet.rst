@@ -131,7 +131,7 @@ with their reasons in section 11.
 
 .. generated: run, by scripts/results.py from the run named above
 
-Run: ``signoff run signoff/comrel.toml`` in the CI run on a clean clone of commit 88fc08d, 2026-12-26 05:06 UTC (verdict SIGNOFF OPEN).
+Run: ``signoff run signoff/comrel.toml`` in the CI run on a clean clone of commit d25a3d6, 2026-12-26 14:45 UTC (verdict SIGNOFF OPEN).
 
 .. end run
 
@@ -142,28 +142,30 @@ Row                  Limit                        Worst figure  Margin  Where   
 ===================  ===========================  ============  ======  ========================  =======  ============================================
 trim_error           -1.0 to 1.0 %                0.269 %       0.731   tt temp=27                met      schematic, array extracted
 replica_match        -0.7 to 0.7 %, 3sigma of 40  0.2746 %      0.4254  tt, 3sigma of 40 samples  met      schematic, array extracted
-freq_trimmed         3.72 to 4.28 MHz             3.918 MHz     0.1981  ss                        met      schematic, array extracted
-drift                -2.5 to 2.5 %                -0.6233 %     1.877   ff                        met      schematic, array extracted
-supply               at most 1.0 %                0.7733 %      0.2267  ss                        met      schematic, array extracted
-startup              at most 5.0 us               0.647 us      4.353   ss                        met      schematic, array extracted
-idd                  at most 200.0 uA             162.9 uA      37.12   tt                        met      schematic, array extracted
+freq_trimmed         3.72 to 4.28 MHz             3.919 MHz     0.1991  ss                        met      schematic, array extracted
+drift                -2.5 to 2.5 %                -0.5478 %     1.952   ss                        met      schematic, array extracted
+supply               at most 1.0 %                0.8961 %      0.1039  ss                        met      schematic, array extracted
+startup              at most 5.0 us               0.6472 us     4.353   ss                        met      schematic, array extracted
+idd                  at most 200.0 uA             162.8 uA      37.15   tt                        met      schematic, array extracted
 ota_phase_margin     at least 55.0 deg            58.13 deg     3.128   ff                        met      schematic, array extracted
 sa_offset            at most 1.0 mV, sigma of 40  0.7691 mV     0.2309  tt, sigma of 40 samples   met      schematic
-function_typical     3.72 to 4.28 MHz             4.007 MHz     0.273   tt                        met      schematic, array extracted
-function_corners     40.0 to 60.0 %               49.83 %       9.832   ss                        met      schematic, array extracted
-model_agreement      -1.0 to 1.0 %                0.71 %        0.29    tt                        met      model and macro (schematic, array extracted)
+function_typical     3.72 to 4.28 MHz             4.008 MHz     0.2725  tt                        met      schematic, array extracted
+function_corners     40.0 to 60.0 %               49.83 %       9.831   ss                        met      schematic, array extracted
+model_agreement      -1.0 to 1.0 %                0.5872 %      0.4128  tt                        met      model and macro (schematic, array extracted)
 logic_bench          at most 0 count              0 count       0       tt                        met      RTL and synthesized netlist in Icarus
 flow_violations      at most 0 count              0 count       0       tt                        met      routed controller in OpenROAD
 flow_setup_slack     at least 0.0 ns              198.4 ns      198.4   tt                        met      routed controller in OpenROAD
 flow_hold_slack      at least 0.0 ns              0.226 ns      0.226   tt                        met      routed controller in OpenROAD
-jitter               at most 50.0 ps              127 ps        -77     ff                        stretch  model (schematic, array extracted)
+jitter               at most 50.0 ps              87.37 ps      -37.37  ss                        stretch  model (schematic, array extracted)
 yield                at least 95.0 %              100 %         5       tt                        stretch  model (schematic, array extracted)
 rext_mirror_match    at most 0.3 %, sigma of 40   0.1688 %      0.1312  tt, sigma of 40 samples   met      schematic, array extracted
-freq_crossed_sheets  3.72 to 4.28 MHz             3.969 MHz     0.249   tt                        met      schematic, array extracted
+freq_crossed_sheets  3.72 to 4.28 MHz             3.971 MHz     0.2508  tt                        met      schematic, array extracted
+drift_passives_high  -2.5 to 2.5 %                -0.5076 %     1.992   ff                        met      schematic, array extracted
 k_match              at most 0.5 %, sigma of 40   0.2727 %      0.2273  tt, sigma of 40 samples   met      schematic, array extracted
-comp_offset          at most 1.0 mV, sigma of 40  2.206 mV      -1.206  tt, sigma of 40 samples   not met  schematic
-startup_phase        at least 40.0 %              76.67 %       36.67   ff                        met      schematic, array extracted
+comp_offset          at most 1.0 mV, sigma of 40  2.072 mV      -1.072  tt, sigma of 40 samples   not met  schematic
+startup_phase        at least 40.0 %              76.1 %        36.1    ff                        met      schematic, array extracted
 comp_tail_headroom   at least 0.0 mV              195.7 mV      195.7   ss                        met      schematic
+comp_pair_headroom   at least 0.0 mV              106.4 mV      106.4   ff                        met      schematic
 ===================  ===========================  ============  ======  ========================  =======  ============================================
 
 .. end specification
@@ -190,18 +192,18 @@ trim code at 27 C      62        97        22
 a                      0.7831    0.7831    0.7831
 VREF at the pin (V)    0.5954    0.5962    0.5944
 Vc (mV)                69.47     53.78     83.99
-kick on VTH (mV)       0.3845    0.179     0.6784
+kick on VTH (mV)       0.3854    0.1794    0.6786
 VTH (mV)               397.2     413.3     382.2
 k                      0.25      0.2497    0.25
 OTA offset (mV)        0.006781  -0.06279  0.08559
 trim error (%)         0.269     0.233     0.131
 Rrep (ohm)             10027     9740      10345
 charging current (uA)  14.85     15.28     14.37
-C, ramp node (pF)      4.397     4.902     3.964
-td (ns)                6.93      8.264     4.455
-model (MHz)            4.014     3.55      4.549
-transistors (MHz)      3.985     3.538     4.527
-error (%)              0.71      0.338     0.5006
+C, ramp node (pF)      4.408     4.914     3.974
+td (ns)                6.774     7.977     5.429
+model (MHz)            4.009     3.549     4.499
+transistors (MHz)      3.986     3.538     4.478
+error (%)              0.5872    0.3125    0.4636
 =====================  ========  ========  =======
 
 .. end model
@@ -235,9 +237,9 @@ kit's MIM capacitor corners is given below.
 ==========  =================  ==============
 MIM corner  C, ramp node (pF)  f, model (MHz)
 ==========  =================  ==============
-low         3.92               4.472
-typical     4.397              4.014
-high        4.899              3.623
+low         3.93               4.468
+typical     4.408              4.009
+high        4.911              3.619
 ==========  =================  ==============
 
 .. end mim
@@ -262,17 +264,17 @@ below.
 ======================================  =====  =====  =====
 Figure                                  tt     ss     ff
 ======================================  =====  =====  =====
-ramp slope (mV/ns)                      3.376  3.117  3.624
-comparator noise (uV rms)               167.6  111.3  284.5
-kT/C from .noise (uV rms)               27.74  22.82  32.43
-kT/C, textbook (uV rms)                 30.7   25.63  35.32
-VTH noise (uV rms)                      49.74  41.45  57.38
+ramp slope (mV/ns)                      3.368  3.11   3.615
+comparator noise (uV rms)               111.6  94.08  147.8
+kT/C from .noise (uV rms)               27.71  22.79  32.39
+kT/C, textbook (uV rms)                 30.66  25.59  35.28
+VTH noise (uV rms)                      49.7   41.42  57.35
 of it, divider poly resistors (uV rms)  14.85  12.37  17.22
-comparator term (ps)                    49.65  35.71  78.51
-kT/C term (ps)                          8.216  7.319  8.949
-charging source term (ps)               37.82  51.6   39.65
-VTH term (ps)                           14.73  13.3   15.83
-period jitter (ps rms)                  91.43  91.3   127
+comparator term (ps)                    33.15  30.25  40.89
+kT/C term (ps)                          8.227  7.328  8.958
+charging source term (ps)               37.89  51.68  39.72
+VTH term (ps)                           14.76  13.32  15.86
+period jitter (ps rms)                  75.1   87.37  84.63
 ======================================  =====  =====  =====
 
 .. end jitter
@@ -295,17 +297,17 @@ frequency sigma is given below.
 ===================  ==============
 Term                 Sigma of f (%)
 ===================  ==============
-a                    0.0459
-capacitor            0.00646
-comparator offset    0.371
+a                    0.046
+capacitor            0.00647
+comparator offset    0.349
 k                    0.237
 ota offset           0
-replica match        0.0835
+replica match        0.0836
 rext mirror          0.16
 sa offset            0.122
-vc                   0.206
-quantization         0.0794
-all terms, 200 dies  0.559
+vc                   0.207
+quantization         0.0795
+all terms, 200 dies  0.544
 ===================  ==============
 
 Model dies within 2%: 100% of 200.
@@ -336,9 +338,9 @@ notes.
 =======================  ===================  =========================================
 Item                     Limit or budget      Best figure
 =======================  ===================  =========================================
-comp_offset              1 mV sigma           2.21 mV at tt, after recorded attempts
-jitter (stretch)         50 ps rms            91.3 to 127 ps, estimate
-comparator delay         6 ns                 4.26 to 8.66 ns, after recorded attempts
+comp_offset              1 mV sigma           2.07 mV at tt, after recorded attempts
+jitter (stretch)         50 ps rms            75.1 to 87.4 ps, estimate
+comparator delay         6 ns                 5.14 to 8.47 ns, after recorded attempts
 ptat start-up            0.5 us to 1%         0.98 to 2.33 us, after three attempts
 VTH noise                about 33 uV rms      42.9 to 58.8 uV, after three attempts
 charging source noise    about 20 ps          40.9 ps a half period at tt

@@ -699,9 +699,9 @@ ff, low passives            119, 116       -47, -91       -3.8, -8.8
 ff, high passives           81, 74         -69, -118      -6.6, -18.6
 ==========================  =============  =============  ==============
 
-Three changes were run on the same deck over 30 cases (tt, ss, ff, ff with
-high passives and ss with low passives, at 1.62 and 1.98 V and -40, 27 and
-85 C). Their worst figures are given in the following table, each worst
+The circuit of 5.9 and three changes to it were run on the same deck over
+30 cases (tt, ss, ff, ff with high passives and ss with low passives, at 1.62
+and 1.98 V and -40, 27 and 85 C). Their worst figures are given in the following table, each worst
 case being ff with high passives at 1.62 V and 85 C, except the second
 tail's, which is ss with low passives at 1.62 V and 85 C.
 
@@ -738,7 +738,7 @@ function_typical from 4.0172 to 4.0075 MHz (``signoff sim
 signoff/comrel.toml osc --corner tt``). With both changes crossdrift gave
 3.9676 MHz at 27 C and a drift of -0.51% and +0.16%, and the drift bench
 -0.41 to -0.21% at tt, -0.55 to -0.13% at ss and -0.47 to -0.20% at ff
-(signoff sim at each corner; the tt run was made before the side changed).
+(signoff sim at each corner, the tt run made before the side changed).
 make comp-sweep on the kept circuit gave a static trip of -1.54 to
 -0.09 mV against -8.93 to -0.28 mV, and td_loop 5.14 to 8.47 ns against
 4.26 to 8.66 ns (block sweeps record, section 2).
@@ -752,3 +752,10 @@ on each). The mechanism of the extra 0.17 ns was not isolated further. The
 comp bench prints the second pair's margin with both inputs at 0.47 V, held
 at zero or more by the own row comp_pair_headroom at every corner, and make
 crossings gives it, with the drift, at each crossing.
+
+The CI run of commit d25a3d6 gave the same crossdrift and supply figures,
+an offset sigma of 2.07 mV against 2.21 mV, and a comparator noise in the
+model bench of 111.6 uV at tt and 147.8 uV at ff against 167.6 and
+284.5 uV in the CI run of commit 88fc08d, so the comparator's jitter term
+fell from 49.7 to 33.2 ps at tt and from 78.5 to 40.9 ps at ff. Why the
+noise fell that far was not examined.

@@ -89,8 +89,10 @@ capacitors are shorted, the latch is reset and CLK is low. EN's fall takes
 effect at the end of CLK's current phase. With CLK high the macro runs on
 until the high phase ends and then stops with CLK low; with CLK low it stops
 at once and CLK stays low. A clock gate downstream therefore sees only whole
-phases, and no start-up case gives a phase shorter than 40% of the settled
-half period.
+phases, and no start by EN with the supply settled, EN drop or forced state
+gives a phase shorter than 40% of the settled half period. With EN tied to the
+supply, a 0.1 us supply ramp at ff fails this with a CLK pulse far shorter
+than a phase, so EN should rise after the supply has settled.
 
 4 Trim procedure
 ================

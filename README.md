@@ -75,42 +75,41 @@ Run: `signoff run signoff/comrel.toml` in the CI run on a clean clone of commit 
 <!-- end results -->
 
 One `make sim` run at tt (4.4 us of the whole macro on its schematics with
-Gear integration, the controller co-simulated) took 58 CPU seconds by
-`/usr/bin/time` on an idle machine and gave 4.0074 MHz at code 64, a rate of
-0.076 simulated microseconds per CPU second.
+Gear integration, the controller co-simulated) took 106.6 CPU seconds by
+`/usr/bin/time` on an idle machine, in a clean clone of commit 17dfb26 just
+after its CI run, and gave 4.0074 MHz at code 64, a rate of 0.041 simulated
+microseconds per CPU second. The same run took 58 CPU seconds on the same
+circuits in the hour around the CI run of commit d25a3d6.
 
-The CI run on a clean clone of commit d25a3d6 (8 cores, an empty HOME, the
-run named in the results table) took 1020 s of wall time and 6290 s of
-processor time, 104.8 CPU minutes (6185 s user and 104 s sys, by
-`/usr/bin/time` around `.ci/run`), which is over the 100 CPU minutes that CI
-must fit and is listed in `signoff/pending`. Of that, `make test` took
-1013 s and 6283 s. The command benches print the processor time of their
-own ngspice runs as `cpu_s`, which the table below sums over their corners,
-from the same run. The rest (the deck benches with their mismatch samples,
-the planted faults, the logic bench, the OpenROAD flow, the array's DRC, LVS
-and extraction, synthesis and the unit tests) took the remaining 1259 s.
-The same benches less crossdrift took 4076 s in the CI run of commit
-af763ab, whose circuits differ only in the comparator's second pair well
-and the MIM side. Within the hour around the d25a3d6 run, one `make sim`
-run took 66 CPU seconds on the circuits of af763ab, against the 39 s that
-this README gave for them, and one osc run at tt took 48 CPU seconds alone
-and 55 to 70 s with eight copies running, so most of the rise is the
-machine's speed and load.
-Spread over 2 cores the count would take about 53 minutes, an estimate that
+The CI run on a clean clone of commit 17dfb26 (8 cores, an empty HOME) took
+1497 s of wall time and 9772 s of processor time, 162.9 CPU minutes (9653 s
+user and 120 s sys, by `/usr/bin/time` around `.ci/run`), which is over the
+100 CPU minutes that CI must fit and is listed in `signoff/pending`. Its wall
+time is within the 30 minutes. Of that, `make test` took 1490 s and 9766 s.
+Its circuits and benches are those of commit d25a3d6, whose CI run took
+1020 s and 6290 s and gave the figures of the results table; every figure
+of the two runs' sign-off lines is the same. The rise in time is the
+machine's speed: `make sim` above took 1.84 times as long. The command
+benches print the processor time of their own ngspice runs as `cpu_s`,
+which the table below sums over their corners, from the run of commit
+17dfb26. The rest (the deck benches with their mismatch samples, the
+planted faults, the logic bench, the OpenROAD flow, the array's DRC, LVS
+and extraction, synthesis and the unit tests) took the remaining 1459 s.
+Spread over 2 cores the count would take about 82 minutes, an estimate that
 was not run.
 
-| Bench | Processor time (s) |
-|---|---|
-| drift | 1125 |
-| freq | 809 |
-| supply | 708 |
-| model | 703 |
-| startup | 693 |
-| crossed | 452 |
-| trim | 276 |
-| crossdrift | 264 |
-| everything else | 1259 |
-| whole CI run | 6290 |
+| Bench | Processor time (s), 17dfb26 | Processor time (s), d25a3d6 |
+|---|---|---|
+| drift | 1803 | 1125 |
+| supply | 1499 | 708 |
+| freq | 1457 | 809 |
+| startup | 1253 | 693 |
+| model | 965 | 703 |
+| crossed | 532 | 452 |
+| trim | 520 | 276 |
+| crossdrift | 285 | 264 |
+| everything else | 1459 | 1259 |
+| whole CI run | 9772 | 6290 |
 
 ## 2 Sign-off
 
